@@ -1,0 +1,46 @@
+# kud-fgtrim build and test
+SHELL := bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all program test unit smoke signoff width-table clean
+
+all: build/hci.osdi build/fgtrim_seq.vvp
+
+build/hci.osdi: models/hci.va
+	@mkdir -p build
+	openvaf $< -o $@
+
+build/fgtrim_seq.vvp: rtl/fgtrim_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# MAIN JOB
+# programs the cell at the typical corner and prints pulses, DONE and IOUT
+program: all
+	signoff sim signoff/fgtrim.toml program --corner tt
+
+# TESTS
+test: unit smoke signoff
+
+unit: all
+	$(PYTHON) -m pytest -q tests
+
+smoke: all
+	@mkdir -p build/smoke
+	iverilog -g2012 -o build/smoke/seq_smoke.vvp tests/cases/seq_smoke_tb.sv rtl/fgtrim_seq.sv
+	vvp -n build/smoke/seq_smoke.vvp | tee build/smoke/seq_smoke.log
+	@grep -q ' 0 failed' build/smoke/seq_smoke.log
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# RECORDED SWEEPS
+width-table: all
+	$(PYTHON) benches/width_table.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Boot: the part powers down from a programmed state and up again in three
+supply orders, and the latch is strobed 100 us after the supplies settle, with
+the cell 5% above and 5% below the target. Also gives the FG shift over the
+power cycle and the current pushed back into the program pin."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fgbench  # noqa: E402
+import measure  # noqa: E402
+
+TARGET = 100e-9
+OVERDRIVE = 0.05
+T_VERIFY = 16
+RAMP = 10e-6
+DOWN = 2e-6           # all supplies leave their operating values here
+SETTLED = 42e-6       # last supply reaches its value here
+STROBE = SETTLED + 100e-6
+WAVES = ["v(cmp_out)", "v(cmp_clk)", "v(xtop.fg)", "i(VVPP)"]
+
+# supply ramps after the power-down: (start of VPP ramp or None, start of VDDA and VDDL ramp)
+ORDERS = {"vpp_last": (32e-6, 22e-6), "vpp_absent": (None, 32e-6), "vpp_first": (22e-6, 32e-6)}
+
+
+def ramp(value, up_at):
+    down_end = DOWN + RAMP
+    points = f"0 {value} {DOWN:.6e} {value} {down_end:.6e} 0"
+    if up_at is not None:
+        points += f" {up_at:.6e} 0 {up_at + RAMP:.6e} {value}"
+    return f"pwl({points})"
+
+
+def run(corner, order, fg, label):
+    vpp_at, vdd_at = ORDERS[order]
+    schedule = fgbench.Schedule()
+    schedule.set("test", 1, at=0.0)
+    schedule.set("cmp_rst", 1, at=0.0)
+    schedule.set("cmp_rst", 0, at=STROBE - T_VERIFY * fgbench.CLOCK)
+    schedule.set("cmp_clk", 1, at=STROBE)
+    schedule.set("cmp_clk", 0, at=STROBE + fgbench.CLOCK)
+    stop = STROBE + 2 * fgbench.CLOCK
+    lines = [f"VDDA vdda 0 {ramp('{vdd}', vdd_at)}",
+             f"VDDL vddl_src 0 {ramp('{vddl}', vdd_at)}",
+             "RVDDL vddl_src vddl 10",
+             f"VVPP vpp 0 {ramp('{vpp}', vpp_at)}" if vpp_at is not None else "VVPP vpp 0 0",
+             "IIREF iref 0 100n", "IIBIAS ibias 0 1u", "VIOUT iout 0 1.5", "CCMPOUT cmp_out 0 5f"]
+    deck = fgbench.deck_head(corner, f"boot {label}") + lines + schedule.sources()
+    deck += fgbench.code_ties(16)
+    deck += [fgbench.top_instance(), f".ic v(xtop.fg)={fg:.6f}",
+             ".control", fgbench.osdi_control(), "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(WAVES), f"tran 20n {stop:.6e} 0 200n",
+             f"wrdata {label}.dat " + " ".join(WAVES), ".endc", ".end"]
+    fgbench.run_ngspice("\n".join(deck) + "\n", label, corner.folder)
+    data = measure.load_wrdata(os.path.join(corner.folder, f"{label}.dat"), WAVES)
+    t = data["time"]
+    strobes = measure.crossings(t, data["v(cmp_clk)"], corner.vddl / 2, "rise")
+    if len(strobes) != 1:
+        raise fgbench.BenchError(f"{label}: expected one strobe")
+    decision = measure.value_at(t, data["v(cmp_out)"], strobes[0] + 0.9e-6) > corner.vddl / 2
+    shift = measure.value_at(t, data["v(xtop.fg)"], strobes[0]) - measure.value_at(t, data["v(xtop.fg)"], 0.0)
+    backfeed = measure.extreme_between(t, data["i(VVPP)"], 0.0, t[-1], "max")
+    return decision, shift, backfeed
+
+
+def main():
+    try:
+        corner = fgbench.Corner()
+        volts, amps = fgbench.read_curve(corner)
+        errors = 0
+        worst_shift = 0.0
+        worst_backfeed = float("-inf")
+        for order in ORDERS:
+            for sign, side, expected in ((1, "above", True), (-1, "below", False)):
+                fg = fgbench.gate_for_current(volts, amps, TARGET * (1 + sign * OVERDRIVE))
+                decision, shift, backfeed = run(corner, order, fg, f"{order}_{side}")
+                errors += decision != expected
+                worst_shift = max(worst_shift, abs(shift))
+                worst_backfeed = max(worst_backfeed, backfeed)
+                print(f"{order}_{side}_fg_shift_mv = {1000 * shift:.6g}")
+            print(f"{order}_vpp_backfeed_ua = {1e6 * backfeed:.6g}")
+    except (fgbench.BenchError, measure.MeasureError) as error:
+        fgbench.fail(str(error))
+    print(f"fg_shift_mv = {1000 * worst_shift:.6g}")
+    print(f"vpp_backfeed_ua = {1e6 * worst_backfeed:.6g}")
+    print(f"errors = {errors}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,238 @@
+"""Shared pieces of the command benches: corner, decks, ngspice runs, searches."""
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+
+CELLS = ["fg_cell", "fg_switches", "prog_bias", "ota", "bias_gen", "target_dac",
+         "read_mirror", "current_comparator", "level_shifter"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Corner:
+    """The corner that the sign-off command hands to a command bench."""
+
+    def __init__(self, env=os.environ):
+        try:
+            self.name = env["SIGNOFF_CORNER"]
+            self.header = env["SIGNOFF_HEADER"]
+            self.netlist = env["SIGNOFF_NETLIST"]
+            self.folder = env["SIGNOFF_DIR"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.vpp = float(env["SIGNOFF_VPP"])
+            self.vddl = float(env["SIGNOFF_VDDL"])
+        except KeyError as missing:
+            raise BenchError(f"environment lacks {missing.args[0]}; run through signoff")
+        except ValueError as garbled:
+            raise BenchError(f"corner value is not a number: {garbled}")
+        self.seed = env.get("SIGNOFF_SEED", "")
+
+
+def deck_head(corner, title, extra=()):
+    lines = [f"* {title}",
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             f".include {ROOT}/models/fg_injection.spice",
+             f".include {ROOT}/spice/fgtrim.spice"]
+    lines += list(extra)
+    lines += [".option num_threads=1"]
+    return lines
+
+
+def osdi_control():
+    path = os.path.join(ROOT, "build", "hci.osdi")
+    if not os.path.exists(path):
+        raise BenchError(f"{path} is missing; run make")
+    return f"pre_osdi {path}"
+
+
+def link_sequencer(folder):
+    """d_cosim lowercases its path string, so the image is linked into the run
+    folder under a lowercase name."""
+    image = os.path.join(ROOT, "build", "fgtrim_seq.vvp")
+    if not os.path.exists(image):
+        raise BenchError(f"{image} is missing; run make")
+    link = os.path.join(folder, "fgtrim_seq.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(image, link)
+
+
+def run_ngspice(deck_text, name, folder, timeout=3600):
+    """Runs one deck in batch mode and returns its log; a failed run raises."""
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {timeout} s")
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    for pattern in (r"^Error", r"Unable to open", r"singular matrix", r"Timestep too small", r"simulation\(s\) aborted",
+                    r"doAnalyses: .*failed"):
+        hit = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+        if hit:
+            raise BenchError(f"{name}: ngspice reported '{hit.group(0)}', see {log}")
+    return text
+
+
+def values(log, names):
+    """Reads 'name = number' lines that a deck printed; a missing one raises."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+        if not hits:
+            raise BenchError(f"the deck printed no value for {name}")
+        found[name] = float(hits[-1])
+    return found
+
+
+def read_curve(corner, vsd=0.3, name="read_curve"):
+    """DC sweep of the read FET in the verify state: FG voltage against drain current."""
+    deck = deck_head(corner, "read FET curve") + [
+        "VDDA vdda 0 {vdd}",
+        "VFG fg 0 {vdd - 1}",
+        f"VDR vdda dr_meter {vsd}",
+        "VAM dr_meter dr 0",
+        "XCELL fg vdda vdda vdda vdda vdda vdda vdda vdda dr 0 fg_cell",
+        ".control",
+        "set wr_singlescale",
+        "dc VFG $&start $&stop 2m".replace("$&start", f"{corner.vdd - 2.2:.4f}").replace("$&stop", f"{corner.vdd - 0.4:.4f}"),
+        "wrdata curve.dat i(VAM)",
+        ".endc",
+        ".end"]
+    run_ngspice("\n".join(deck) + "\n", name, corner.folder)
+    volts, amps = [], []
+    with open(os.path.join(corner.folder, "curve.dat")) as handle:
+        for line in handle:
+            parts = line.split()
+            if len(parts) >= 2:
+                volts.append(float(parts[0]))
+                amps.append(-float(parts[1]))
+    if len(volts) < 10:
+        raise BenchError("read curve has too few points")
+    return volts, amps
+
+
+def gate_for_current(volts, amps, target):
+    """FG voltage at which the read current equals target, by log interpolation."""
+    points = [(v, a) for v, a in zip(volts, amps) if a > 0]
+    for (v0, a0), (v1, a1) in zip(points, points[1:]):
+        if (a0 - target) * (a1 - target) <= 0 and a0 != a1:
+            y0, y1, yt = math.log(a0), math.log(a1), math.log(target)
+            return v0 + (v1 - v0) * (yt - y0) / (y1 - y0)
+    raise BenchError(f"the read curve never crosses {target:g} A")
+
+
+def current_at_gate(volts, amps, gate):
+    for v0, a0, v1, a1 in zip(volts, amps, volts[1:], amps[1:]):
+        if (v0 - gate) * (v1 - gate) <= 0 and v0 != v1 and a0 > 0 and a1 > 0:
+            y = math.log(a0) + (math.log(a1) - math.log(a0)) * (gate - v0) / (v1 - v0)
+            return math.exp(y)
+    raise BenchError(f"gate voltage {gate:g} V is off the read curve")
+
+
+# PHASE SCHEDULES
+# Benches other than the program bench drive the phase controls from tester
+# waveforms with the sequencer's own order, one 1 us clock per step.
+CONTROLS = ["p_rd", "p_cg", "p_wp", "p_bd", "p_id", "cmp_rst", "cmp_clk", "test"]
+CLOCK = 1e-6
+EDGE = 10e-9
+
+
+class Schedule:
+    def __init__(self):
+        self.events = {name: [(0.0, 0)] for name in CONTROLS}
+        self.time = 0.0
+
+    def set(self, name, level, at=None):
+        when = self.time if at is None else at
+        self.events[name].append((when, level))
+
+    def wait(self, cycles):
+        self.time += cycles * CLOCK
+
+    def program_pulse(self, t_inject, inject=True):
+        """The sequencer's program phase; inject=False keeps the injector drain
+        on VWP but walks every other switch through the same steps."""
+        for name in ("p_rd", "p_cg", "p_wp", "p_bd"):
+            self.set(name, 1)
+            self.wait(1)
+        self.wait(2)
+        if inject:
+            self.set("p_id", 1)
+        self.wait(t_inject)
+        for name in ("p_id", "p_bd", "p_wp", "p_cg", "p_rd"):
+            if name != "p_id" or inject:
+                self.set(name, 0)
+            self.wait(1)
+
+    def verify(self, t_verify):
+        """Returns the strobe time."""
+        self.set("cmp_rst", 1)
+        self.wait(4)
+        self.set("cmp_rst", 0)
+        self.wait(t_verify)
+        self.set("cmp_clk", 1)
+        strobe = self.time
+        self.wait(1)
+        self.set("cmp_clk", 0)
+        return strobe
+
+    def sources(self, high="{vddl}"):
+        lines = []
+        for name, events in self.events.items():
+            points = []
+            level_now = 0
+            for when, level in sorted(events, key=lambda item: item[0]):
+                value = high if level else "0"
+                if when == 0.0:
+                    points = [f"0 {value}"]
+                else:
+                    before = high if level_now else "0"
+                    points.append(f"{when:.9e} {before}")
+                    points.append(f"{when + EDGE:.9e} {value}")
+                level_now = level
+            lines.append(f"V{name.upper()} {name}_src 0 pwl({' '.join(points)})")
+            lines.append(f"R{name.upper()} {name}_src {name} 1k")
+        return lines
+
+
+def code_ties(code, prefix="c"):
+    return [f"R{prefix}{index} {prefix}{index} {'vddl' if (code >> index) & 1 else '0'} 10k"
+            for index in range(5)]
+
+
+def top_instance(code_prefix="c"):
+    return ("XTOP vpp vdda vddl 0 iref ibias iout "
+            + " ".join(f"{code_prefix}{i}" for i in range(5))
+            + " p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test cmp_out fgtrim")
+
+
+def supplies(iref="100n", vpp="{vpp}"):
+    return ["VDDA vdda 0 {vdd}",
+            "VDDL vddl 0 {vddl}",
+            f"VVPP vpp 0 {vpp}",
+            f"IIREF iref 0 {iref}",
+            "IIBIAS ibias 0 1u",
+            "VIOUT iout 0 1.5",
+            "* comparator output loaded as by the sequencer input",
+            "CCMPOUT cmp_out 0 5f"]

@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""Program bench: the whole circuit with the sequencer programs from 90% of the
+target to DONE, after which the program pin is removed and IOUT measured."""
+import csv
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fgbench  # noqa: E402
+import measure  # noqa: E402
+
+TARGET = 100e-9
+START_FRACTION = 0.90
+CODE = 16
+T_VERIFY = 16                 # cycles at 100 nA
+MAX_PULSES = 120              # simulated window; a run that needs more reports done = 0
+CYCLES_PER_PULSE = 16 + T_VERIFY + 6
+
+
+def width_table_entry(corner, decade=TARGET):
+    path = os.path.join(fgbench.ROOT, "tables", "t_inject.csv")
+    try:
+        with open(path) as handle:
+            rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
+    except OSError as error:
+        raise fgbench.BenchError(f"width table unreadable: {error}")
+    for row in rows:
+        if (abs(float(row["vpp"]) - corner.vpp) < 1e-6 and abs(float(row["temp"]) - corner.temp) < 1e-6
+                and abs(float(row["target"]) - decade) / decade < 1e-6):
+            cycles = int(row["cycles"])
+            if not 1 <= cycles <= 255:
+                raise fgbench.BenchError(f"width table entry {cycles} out of range")
+            return cycles
+    raise fgbench.BenchError(f"width table has no entry for VPP {corner.vpp} V, {corner.temp} C, {decade:g} A")
+
+
+def bits(prefix, value, count, vddl_node="vddl"):
+    lines = []
+    for index in range(count):
+        rail = vddl_node if (value >> index) & 1 else "0"
+        lines.append(f"R{prefix}{index} {prefix}{index} {rail} 10k")
+    return lines
+
+
+def tester_lines(corner, code, t_inject, t_verify):
+    """Supplies, references, clock and tester ties, all at the bench edge."""
+    return [
+        "* SUPPLIES AND REFERENCES",
+        "VDDA vdda 0 {vdd}",
+        "VDDL vddl 0 {vddl}",
+        "BVPP vpp_src 0 V={vpp}/(1+exp((v(tdly)-0.5*{vddl})/0.02))",
+        "RVPP vpp_src vpp 100",
+        "CVPP vpp 0 100p",
+        "IIREF iref 0 100n",
+        "IIBIAS ibias 0 1u",
+        "VIOUT iout 0 1.5",
+        "* TESTER CLOCK AND CONTROLS",
+        "* the clock reaches the RTL alone, so it is a digital oscillator",
+        "VCLKCTL clk_control 0 0",
+        "ACLK clk_control clk tester_clock",
+        ".model tester_clock d_osc(cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=180"
+        " rise_delay=1n fall_delay=1n)",
+        "VRST rst_src 0 pwl(0 0 3u 0 3.01u {vddl})",
+        "RRST rst_src rst_n 1k",
+        "* test mode only after the reset has emptied the switch register",
+        "VTEN ten_src 0 pwl(0 0 9u 0 9.01u {vddl})",
+        "RTEN ten_src test_en 1k",
+        "VSTART start_src 0 pwl(0 0 12.2u 0 12.21u {vddl} 14.2u {vddl} 14.21u 0)",
+        "RSTART start_src start 1k",
+        "* tester removes VPP some 14 us after DONE",
+        "RTD done tdly 10k",
+        "CTD tdly 0 2n",
+    ] + bits("c", code, 5) + bits("ti", t_inject, 8) + bits("tv", t_verify, 8)
+
+
+def dut_lines():
+    seq = ("XSEQ clk rst_n test_en start c0 c1 c2 c3 c4 "
+           + " ".join(f"ti{i}" for i in range(8)) + " "
+           + " ".join(f"tv{i}" for i in range(8))
+           + " cmp_out done fail " + " ".join(f"cnt{i}" for i in range(8)) + " "
+           + " ".join(f"dac{i}" for i in range(5))
+           + " p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test seq_cosim")
+    top = ("XTOP vpp vdda vddl 0 iref ibias iout dac0 dac1 dac2 dac3 dac4 "
+           "p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test cmp_out fgtrim")
+    return ["* DEVICE UNDER TEST", seq, top]
+
+
+WAVES = ["v(xtop.fg)", "v(xtop.cg)", "v(vpp)", "v(p_id)", "v(cmp_clk)", "v(done)", "v(fail)",
+         "i(VIOUT)", "i(VDDA)"] + [f"v(cnt{i})" for i in range(8)]
+
+
+def program_deck(corner, fg_start, t_inject):
+    t_cap = 20e-6 + MAX_PULSES * (CYCLES_PER_PULSE + t_inject) * 1e-6
+    lines = fgbench.deck_head(corner, "program bench", [f".include {fgbench.ROOT}/benches/seq_cosim.spice",
+                                                        '.param seq_vvp="fgtrim_seq.vvp"'])
+    lines += tester_lines(corner, CODE, t_inject, T_VERIFY) + dut_lines()
+    lines += [f".ic v(xtop.fg)={fg_start:.6f}",
+              ".control",
+              fgbench.osdi_control(),
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save " + " ".join(WAVES),
+              f"stop when v(done) > {corner.vddl / 2:.4f}",
+              f"stop when v(fail) > {corner.vddl / 2:.4f}",
+              f"tran 50n {t_cap:.6e} 0 500n",
+              "let tnow = time[length(time)-1]",
+              f"if tnow < {t_cap - 1e-6:.6e}",
+              "  let tend = tnow + 40e-6",
+              "  delete all",
+              "  stop when time > $&tend",
+              "  resume",
+              "end",
+              "wrdata program.dat " + " ".join(WAVES),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def analyse(corner, data, volts, amps, t_inject):
+    t = data["time"]
+    half = corner.vddl / 2
+    iout = [-value for value in data["i(VIOUT)"]]
+    start_current = measure.mean_between(t, iout, 5e-6, 8.5e-6)
+    done_edges = measure.crossings(t, data["v(done)"], half, "rise")
+    fail_edges = measure.crossings(t, data["v(fail)"], half, "rise")
+    inject_edges = measure.crossings(t, data["v(p_id)"], half, "rise")
+    inject_ends = measure.crossings(t, data["v(p_id)"], half, "fall")
+    strobes = measure.crossings(t, data["v(cmp_clk)"], half, "rise")
+    figures = {"start_pct": measure.percent_error(start_current, TARGET),
+               "t_inject_cycles": t_inject}
+    count = measure.word([series[-1] for series in (data[f"v(cnt{i})"] for i in range(8))], half)
+    figures["pulses"] = count
+    done = bool(done_edges) and not fail_edges
+    figures["done"] = 1 if done else 0
+    if inject_edges:
+        margin = min(value - measure.extreme_between(t, data["v(xtop.cg)"], a, b, "max")
+                     for a, b, value in ((a, b, measure.value_at(t, data["v(vpp)"], a))
+                                         for a, b in zip(inject_edges, inject_ends)))
+        figures["cg_margin_mv"] = 1000 * margin
+        steps = []
+        for edge in inject_edges:
+            before = measure.value_at(t, data["v(xtop.fg)"], edge - 50e-9)
+            low = measure.extreme_between(t, data["v(xtop.fg)"], edge, edge + 1e-6, "min")
+            steps.append(low - before)
+        figures["fg_step_mv"] = 1000 * min(steps)
+    if not done:
+        return figures
+    t_done = done_edges[0]
+    figures["iout_vpp_on_na"] = 1e9 * measure.mean_between(t, iout, t_done + 6e-6, t_done + 10e-6)
+    final = measure.mean_between(t, iout, t_done + 32e-6, t_done + 38e-6)
+    figures["iout_na"] = 1e9 * final
+    figures["error_pct"] = measure.percent_error(final, TARGET)
+    if len(strobes) < 2:
+        raise fgbench.BenchError("fewer than two verify strobes before DONE")
+    fg_before = measure.value_at(t, data["v(xtop.fg)"], strobes[-2])
+    fg_after = measure.value_at(t, data["v(xtop.fg)"], strobes[-1])
+    step = fgbench.current_at_gate(volts, amps, fg_after) - fgbench.current_at_gate(volts, amps, fg_before)
+    figures["last_step_pct"] = 100 * step / TARGET
+    figures["fg_shift_mv"] = 1000 * (measure.value_at(t, data["v(xtop.fg)"], t[-1]) - fg_after)
+    if count != len(inject_edges):
+        raise fgbench.BenchError(f"count {count} disagrees with {len(inject_edges)} injection pulses")
+    figures["sim_ms"] = 1000 * t[-1]
+    return figures
+
+
+def main():
+    try:
+        corner = fgbench.Corner()
+        t_inject = width_table_entry(corner)
+        volts, amps = fgbench.read_curve(corner)
+        fg_start = fgbench.gate_for_current(volts, amps, START_FRACTION * TARGET)
+        fgbench.link_sequencer(corner.folder)
+        fgbench.run_ngspice(program_deck(corner, fg_start, t_inject), "program", corner.folder)
+        data = measure.load_wrdata(os.path.join(corner.folder, "program.dat"), WAVES)
+        figures = analyse(corner, data, volts, amps, t_inject)
+    except (fgbench.BenchError, measure.MeasureError) as error:
+        fgbench.fail(str(error))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the requirements,
+working each case by hand. The table keeps every finding, what was changed, and
+the bench or run that covers it. Rows R1 to R11 come from that review. Rows C1
+to C3 come from a second reading of the plan and were checked against the first
+transistor circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - ss_cold, 100 nA, from 90%: the servo point falls to VPP - 1.74 V, injection
+       drops to about 1 pA and the run needs 300 to 390 pulses, past the 255-pulse
+       FAIL. ff_hot steps 1.5 to 1.8% a pulse.
+     - blocker
+     - Bias FET in its own well on NS, Ib·R_deg of 0.2 V, and a pulse width loaded by
+       the tester from a table by VPP, temperature and target, made at typical
+       process (tables/t_inject.csv, ``make width-table``).
+     - program bench, rows program_every_corner and programmed_error at ss_cold and
+       ff_hot. The table holds the three corner points so far. The full sweep of
+       pulses to DONE over VPP and temperature is not built yet and is listed in
+       signoff/pending.
+   * - R2
+     - ff_hot, code 16 and 31: the CG must reach VPP - 0.23 V, the OTA stopped at
+       VPP - 0.3 V, so the servo opens.
+     - major
+     - OTA swing to VPP - 0.15 V, bias FET at five times the read FET's current
+       density, bias drain on VDDA while programming.
+     - program bench prints cg_margin_mv (VPP less the highest CG while injecting) at
+       every corner. The row of its own and the code-31 run at ff_hot are not built
+       yet and are listed.
+   * - R3
+     - VDDA up while VPP is at 0 V or ramping: the VWP-to-VPP pFET and its well
+       diode conduct from VDDA into the program pin.
+     - major
+     - VHI = max(VPP, VDDA) from two cross-coupled pFETs biases every VPP-side well
+       and supplies the VPP-rail level shifters.
+     - boot bench in three supply orders (VPP last, absent, first) prints
+       vpp_backfeed_ua and the FG shift over the power cycle.
+   * - R4
+     - 10 nA: while the read drain is parked the mirror gate droops and recovers
+       inside the integration, moving the decision point by +4.5%.
+     - major
+     - The DAC is steered into the mirror input while the read drain is parked.
+     - verify_10n and verify_1n start from a program phase and strobe a fixed time
+       after the read drain returns.
+   * - R5
+     - ff_hot, worst of 5 samples: overshoot, DAC, comparator and settling add to
+       3.2 to 3.55%.
+     - major
+     - Width table keeps the step near 0.3%, the bias FET does not inject, random
+       terms in quadrature.
+     - programmed_error with 5 samples at each corner.
+   * - R6
+     - Every pulse: with the loop open the OTA slews to a rail and the injector turns
+       on with the FG about 2 V low, drawing about 0.2 mA.
+     - minor
+     - The OTA follows VREF while its loop is open (tracking state, from the bias
+       drain control), and two clocks of servo settling pass before the injector
+       drain steps.
+     - prog_current averages VPP plus VDDA current over a whole program phase with
+       its transitions and prints the peak. The program bench prints fg_step_mv, the
+       FG excursion at the injector-drain step.
+   * - R7
+     - rst_n during injection flips every switch at once.
+     - minor
+     - Reset and stop leave the program state in reverse order, one clock a pair.
+       START during a run is ignored.
+     - tests/cases/seq_smoke_tb.sv checks the reverse order under reset. The
+       project's sequencer bench and reset test are not built yet and are listed.
+   * - R8
+     - Cell programmed at VDDA 3.3 V and used at 3.0 or 3.6 V: FG-to-VSS
+       capacitance moves IOUT by several percent.
+     - minor
+     - FG as the MIM top plate, FG route over the VWP well, C(FG to VSS) at most
+       0.5 fF (0.3 fF estimated in the schematic).
+     - Mission-supply bench and the extracted capacitances are not built yet and are
+       listed.
+   * - R9
+     - bias_loop with the FG returned to a fixed source: the CG has no DC path and
+       the .ac reads a false margin.
+     - major
+     - FG returns through 1 TH to k·V(CG) + (1 - k)·V(VWP) + Q/CT, so the loop closes
+       at DC.
+     - bias_loop prints cg_op_v, ns_op_v and dc_gain_db beside pm_deg.
+   * - R10
+     - ss_cold program transient at the old pulse count takes 4.5 to 6.3 CPU minutes.
+     - minor
+     - Width table cuts the pulse count, the transient stops at DONE plus 40 us.
+     - CI wall time, printed by .ci/run and recorded in the README.
+   * - R11
+     - 1 uA, ss_cold: gm/I falls and the run FAILs near 94.6%.
+     - major (stretch)
+     - Width by target decade, OTA swing to VPP - 0.15 V.
+     - model_range and a 1 uA transistor run are not built yet and are listed.
+   * - C1
+     - A fresh cell (Q near 0) reads almost nothing, and 255 pulses of the table
+       width move the FG by about 0.1 V, so it can never reach 100 nA. Every
+       transistor row starts at 90%.
+     - major
+     - Not fixed yet. A coarse stage with wide pulses to a lower code, then the table
+       width, is the planned fix. It changes the sequencer and goes through its own
+       review.
+     - Listed in signoff/pending as coarse_stage.
+   * - C2
+     - Without the tester clock, reset cannot walk the switches into the mission
+       state, and flip-flops that power up at random can leave TEST or the read
+       drain in the program state.
+     - major
+     - test_en pin on the sequencer: held low, it forces every phase control, the
+       comparator controls and TEST to the mission state without a clock. The
+       ordered exit applies while it is high.
+     - tests/cases/seq_smoke_tb.sv (test_en low with the clock stopped). The
+       program bench holds test_en low through reset and reads IOUT in mission mode
+       before START.
+   * - C3
+     - IOUT measured after DONE with VPP still on can pass while removing VPP
+       shifts the FG through parasitic capacitance to VPP and VHI wiring.
+     - major
+     - The program bench removes VPP after DONE and measures IOUT only then. It
+       prints iout_vpp_on_na as well. Shielding the FG from VPP and VHI is a layout
+       rule for the drawn cell.
+     - program bench (error_pct with VPP at 0 V). The extracted check waits for the
+       layout and is listed.

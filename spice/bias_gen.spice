@@ -1,0 +1,32 @@
+.subckt bias_gen IBIAS IB_OTA IB_MIR IB_CMP IB_DAC IREF2 VDDA VSS
+
+* REFERENCE DIODE
+* the bench's reference pulls IBIAS (1 uA) out of this diode; long L for matching
+XPD IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SOURCED OUTPUTS
+XPOTA IB_OTA IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* read mirror and comparator take about 200 nA (0.42/2 of the diode's width)
+XPMIR IB_MIR IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPCMP IB_CMP IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* IREF2 SINK
+* VREF sits 4 V above the diode, so a plain mirror sinks 12% too much; the
+* output is cascoded from a stacked diode pair fed by its own 1 uA
+XPR2 NREF IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XND NREF NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC2 NCAS IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNCD NCAS NCAS NSTK VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNSD NSTK NSTK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNC2 IREF2 NCAS NSNK VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR2 NSNK NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* DAC CASCODE SINK
+* about 100 nA out of the DAC's bias diode, a tenth of the reference diode
+XNDAC IB_DAC NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* WIRE LOADS
+CWIRE_IBIAS IBIAS VSS 5f
+CWIRE_NREF NREF VSS 3f
+CWIRE_NCAS NCAS VSS 3f
+.ends bias_gen
