@@ -32,7 +32,7 @@ RTRACKB trackbin trackb 1k
 * LOOP
 XCELL fg cg vpp ns vpp vpp ns db vpp vpp 0 fg_cell
 XBIAS vpp ns vref 0 prog_bias
-XOTA vref ns out track trackb ib vpp 0 ota
+XOTA vref ns out track trackb ib vpp vpp 0 ota
 XSWCG cg 0 cgsw vpp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; CG switch, held on
 
 * FLOATING GATE RETURN

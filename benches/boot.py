@@ -17,7 +17,7 @@ RAMP = 10e-6
 DOWN = 2e-6           # all supplies leave their operating values here
 SETTLED = 42e-6       # last supply reaches its value here
 STROBE = SETTLED + 100e-6
-WAVES = ["v(cmp_out)", "v(cmp_clk)", "v(xtop.fg)", "i(VVPP)"]
+WAVES = ["v(cmp_out)", "v(cmp_clk)", "v(xtop.fg)", "i(VVPP)", "v(xtop.vwp)"]
 
 # supply ramps after the power-down: (start of VPP ramp or None, start of VDDA and VDDL ramp)
 ORDERS = {"vpp_last": (32e-6, 22e-6), "vpp_absent": (None, 32e-6), "vpp_first": (22e-6, 32e-6)}
@@ -54,6 +54,7 @@ def run(corner, order, fg, label):
     fgbench.run_ngspice("\n".join(deck) + "\n", label, corner.folder)
     data = measure.load_wrdata(os.path.join(corner.folder, f"{label}.dat"), WAVES)
     t = data["time"]
+    fgbench.check_operating_point(t, data["v(xtop.vwp)"], corner.vdd)
     strobes = measure.crossings(t, data["v(cmp_clk)"], corner.vddl / 2, "rise")
     if len(strobes) != 1:
         raise fgbench.BenchError(f"{label}: expected one strobe")

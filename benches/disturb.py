@@ -10,7 +10,7 @@ import measure  # noqa: E402
 
 PHASES = 100
 T_VERIFY = 4
-WAVES = ["v(xtop.fg)"]
+WAVES = ["v(xtop.fg)", "v(xtop.vwp)"]
 
 
 def main():
@@ -41,6 +41,7 @@ def main():
         for name in ("with_injection", "without_injection"):
             data = measure.load_wrdata(os.path.join(corner.folder, f"{name}.dat"), WAVES)
             t = data["time"]
+            fgbench.check_operating_point(t, data["v(xtop.vwp)"], corner.vdd)
             shifts.append(measure.value_at(t, data["v(xtop.fg)"], stop - 0.5e-6)
                           - measure.value_at(t, data["v(xtop.fg)"], start))
     except (fgbench.BenchError, measure.MeasureError) as error:

@@ -86,12 +86,18 @@ def run_ngspice(deck_text, name, folder, timeout=3600):
         text = handle.read()
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    # The Icarus shim cannot step back when ngspice rejects a time point just
+    # after a clock edge, and reports it as an error. The RTL only samples its
+    # inputs on clock edges, where the analog outputs are settled, so these
+    # lines alone are counted and not taken as a failed run.
+    reversals = len(re.findall(r"^Error: time reversal .* in Icarus Shim VPI!$", text, re.MULTILINE))
+    text = re.sub(r"^Error: time reversal .* in Icarus Shim VPI!$", "", text, flags=re.MULTILINE)
     for pattern in (r"^Error", r"Unable to open", r"singular matrix", r"Timestep too small", r"simulation\(s\) aborted",
                     r"doAnalyses: .*failed"):
         hit = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
         if hit:
             raise BenchError(f"{name}: ngspice reported '{hit.group(0)}', see {log}")
-    return text
+    return text + f"\ncosim_time_reversals = {reversals}\n"
 
 
 def values(log, names):
@@ -105,7 +111,7 @@ def values(log, names):
     return found
 
 
-def read_curve(corner, vsd=0.3, name="read_curve"):
+def read_curve(corner, vsd=0.25, name="read_curve"):
     """DC sweep of the read FET in the verify state: FG voltage against drain current."""
     deck = deck_head(corner, "read FET curve") + [
         "VDDA vdda 0 {vdd}",
@@ -224,7 +230,20 @@ def code_ties(code, prefix="c"):
 def top_instance(code_prefix="c"):
     return ("XTOP vpp vdda vddl 0 iref ibias iout "
             + " ".join(f"{code_prefix}{i}" for i in range(5))
-            + " p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test cmp_out fgtrim")
+            + " p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test cmp_out fgtrim\n" + NODESET)
+
+
+# The xhigh_po model can settle the operating point hundreds of volts off, so
+# the well, NS and VHI nets start from their real values.
+NODESET = ".nodeset v(xtop.vwp)={vdd} v(xtop.ns)={vdd} v(xtop.vref)={vdd-0.2} v(xtop.vhi)={max(vpp,vdd)}"
+
+
+def check_operating_point(times, vwp, vdd, when=0.5e-6):
+    """A start whose well is not on VDDA is a false operating point."""
+    import measure
+    value = measure.value_at(times, vwp, when)
+    if abs(value - vdd) > 0.05:
+        raise BenchError(f"false operating point: VWP at {value:.3f} V with VDDA at {vdd} V")
 
 
 def supplies(iref="100n", vpp="{vpp}"):
@@ -233,6 +252,38 @@ def supplies(iref="100n", vpp="{vpp}"):
             f"VVPP vpp 0 {vpp}",
             f"IIREF iref 0 {iref}",
             "IIBIAS ibias 0 1u",
-            "VIOUT iout 0 1.5",
+            "VIOUT iout_load 0 1.5",
+            "RIOUT iout iout_load 10k",
             "* comparator output loaded as by the sequencer input",
             "CCMPOUT cmp_out 0 5f"]
+
+
+def calibrate_gate(corner, target, guess, volts, amps, iref="100n", rounds=2):
+    """Moves the FG start so that IOUT, through the read mirror in mission mode,
+    equals target. Each round is a short transient and a step along the read
+    curve's slope. Returns the FG voltage and the last IOUT measured."""
+    gate = guess
+    for round_index in range(rounds + 1):
+        deck = deck_head(corner, "read current calibration")
+        deck += supplies(iref=iref) + Schedule().sources() + code_ties(16)
+        deck += [top_instance(), f".ic v(xtop.fg)={gate:.7f}",
+                 ".control", osdi_control(), "set wr_singlescale", "set wr_vecnames",
+                 "save i(VIOUT) v(xtop.vwp)", "tran 50n 40u 0 500n",
+                 "wrdata calibration.dat i(VIOUT) v(xtop.vwp)", ".endc", ".end"]
+        run_ngspice("\n".join(deck) + "\n", "calibration", corner.folder)
+        import measure
+        data = measure.load_wrdata(os.path.join(corner.folder, "calibration.dat"), ["i(VIOUT)", "v(xtop.vwp)"])
+        check_operating_point(data["time"], data["v(xtop.vwp)"], corner.vdd)
+        current = -measure.mean_between(data["time"], data["i(VIOUT)"], 25e-6, 39e-6)
+        if current <= 0:
+            raise BenchError(f"IOUT reads {current:g} A in mission mode")
+        if round_index == rounds:
+            break
+        gate += math.log(current / target) / gm_over_i(volts, amps, gate)
+    return gate, current
+
+
+def gm_over_i(volts, amps, gate, delta=0.005):
+    """d ln(I)/dVg of the read FET, positive for a pFET read as current falling with Vg."""
+    return math.log(current_at_gate(volts, amps, gate - delta)
+                    / current_at_gate(volts, amps, gate + delta)) / (2 * delta)

@@ -8,7 +8,7 @@ import fgbench  # noqa: E402
 import measure  # noqa: E402
 
 T_INJECT = 16
-WAVES = ["i(VVPP)", "i(VDDA)", "v(p_rd)", "v(xtop.fg)"]
+WAVES = ["i(VVPP)", "i(VDDA)", "v(p_rd)", "v(xtop.fg)", "v(xtop.vwp)"]
 
 
 def main():
@@ -34,6 +34,7 @@ def main():
         fgbench.run_ngspice("\n".join(deck) + "\n", "prog_current", corner.folder)
         data = measure.load_wrdata(os.path.join(corner.folder, "prog_current.dat"), WAVES)
         t = data["time"]
+        fgbench.check_operating_point(t, data["v(xtop.vwp)"], corner.vdd)
         half = corner.vddl / 2
         begin = measure.crossings(t, data["v(p_rd)"], half, "rise")
         end = measure.crossings(t, data["v(p_rd)"], half, "fall")

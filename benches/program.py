@@ -53,7 +53,8 @@ def tester_lines(corner, code, t_inject, t_verify):
         "CVPP vpp 0 100p",
         "IIREF iref 0 100n",
         "IIBIAS ibias 0 1u",
-        "VIOUT iout 0 1.5",
+        "VIOUT iout_load 0 1.5",
+        "RIOUT iout iout_load 10k",
         "* TESTER CLOCK AND CONTROLS",
         "* the clock reaches the RTL alone, so it is a digital oscillator",
         "VCLKCTL clk_control 0 0",
@@ -82,10 +83,10 @@ def dut_lines():
            + " p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test seq_cosim")
     top = ("XTOP vpp vdda vddl 0 iref ibias iout dac0 dac1 dac2 dac3 dac4 "
            "p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test cmp_out fgtrim")
-    return ["* DEVICE UNDER TEST", seq, top]
+    return ["* DEVICE UNDER TEST", seq, top, fgbench.NODESET]
 
 
-WAVES = ["v(xtop.fg)", "v(xtop.cg)", "v(vpp)", "v(p_id)", "v(cmp_clk)", "v(done)", "v(fail)",
+WAVES = ["v(xtop.fg)", "v(xtop.vwp)", "v(xtop.cg)", "v(vpp)", "v(p_id)", "v(cmp_clk)", "v(done)", "v(fail)",
          "i(VIOUT)", "i(VDDA)"] + [f"v(cnt{i})" for i in range(8)]
 
 
@@ -118,6 +119,7 @@ def program_deck(corner, fg_start, t_inject):
 
 def analyse(corner, data, volts, amps, t_inject):
     t = data["time"]
+    fgbench.check_operating_point(t, data["v(xtop.vwp)"], corner.vdd)
     half = corner.vddl / 2
     iout = [-value for value in data["i(VIOUT)"]]
     start_current = measure.mean_between(t, iout, 5e-6, 8.5e-6)
@@ -168,11 +170,14 @@ def main():
         corner = fgbench.Corner()
         t_inject = width_table_entry(corner)
         volts, amps = fgbench.read_curve(corner)
-        fg_start = fgbench.gate_for_current(volts, amps, START_FRACTION * TARGET)
+        wanted = START_FRACTION * TARGET
+        fg_start, _ = fgbench.calibrate_gate(corner, wanted, fgbench.gate_for_current(volts, amps, wanted),
+                                             volts, amps)
         fgbench.link_sequencer(corner.folder)
-        fgbench.run_ngspice(program_deck(corner, fg_start, t_inject), "program", corner.folder)
+        log = fgbench.run_ngspice(program_deck(corner, fg_start, t_inject), "program", corner.folder)
         data = measure.load_wrdata(os.path.join(corner.folder, "program.dat"), WAVES)
         figures = analyse(corner, data, volts, amps, t_inject)
+        figures.update(fgbench.values(log, ["cosim_time_reversals"]))
     except (fgbench.BenchError, measure.MeasureError) as error:
         fgbench.fail(str(error))
     for name, value in figures.items():

@@ -12,7 +12,7 @@ import fgbench  # noqa: E402
 import measure  # noqa: E402
 
 T_HOLD = 16
-WAVES = ["v(cmp_out)", "v(cmp_clk)", "v(p_rd)", "v(xtop.fg)"]
+WAVES = ["v(cmp_out)", "v(cmp_clk)", "v(p_rd)", "v(xtop.fg)", "v(xtop.vwp)"]
 
 
 def decide(corner, target, fg, strobe_after, label):
@@ -33,6 +33,7 @@ def decide(corner, target, fg, strobe_after, label):
     fgbench.run_ngspice("\n".join(deck) + "\n", label, corner.folder)
     data = measure.load_wrdata(os.path.join(corner.folder, f"{label}.dat"), WAVES)
     t = data["time"]
+    fgbench.check_operating_point(t, data["v(xtop.vwp)"], corner.vdd)
     read_start = measure.crossings(t, data["v(p_rd)"], corner.vddl / 2, "fall")
     strobes = measure.crossings(t, data["v(cmp_clk)"], corner.vddl / 2, "rise")
     if len(read_start) != 1 or len(strobes) != 1:
@@ -51,7 +52,10 @@ def main():
         volts, amps = fgbench.read_curve(corner)
         errors = 0
         for sign, label, expected in ((1, "above", True), (-1, "below", False)):
-            fg = fgbench.gate_for_current(volts, amps, target * (1 + sign * overdrive))
+            wanted = target * (1 + sign * overdrive)
+            fg, read = fgbench.calibrate_gate(corner, wanted, fgbench.gate_for_current(volts, amps, wanted),
+                                              volts, amps, iref=f"{target:g}")
+            print(f"{label}_read_pct = {100 * (read / target - 1):.6g}")
             decision, strobe_at = decide(corner, target, fg, strobe_after, label)
             errors += decision != expected
             print(f"{label}_decision = {int(decision)}")

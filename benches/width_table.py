@@ -14,7 +14,7 @@ T_PROBE = 20
 VDDA = 3.3
 VDDL = 1.8
 POINTS = [(5.0, -40.0, 100e-9), (5.25, 25.0, 100e-9), (5.5, 85.0, 100e-9)]
-WAVES = ["v(xtop.fg)"]
+WAVES = ["v(xtop.fg)", "v(xtop.vwp)"]
 
 
 def typical_corner(folder, vpp, temp):
@@ -24,7 +24,7 @@ def typical_corner(folder, vpp, temp):
     with open(header, "w") as handle:
         handle.write(f"* typical process, {vpp} V, {temp} C\n"
                      f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                     f".temp {temp}\n.param vdd={VDDA}\n.param vpp={vpp}\n.param vddl={VDDL}\n")
+                     f".option reltol=1e-4\n.temp {temp}\n.param vdd={VDDA}\n.param vpp={vpp}\n.param vddl={VDDL}\n")
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
         for cell in fgbench.CELLS:
@@ -55,6 +55,7 @@ def rate(corner, target):
              "wrdata rate.dat " + " ".join(WAVES), ".endc", ".end"]
     fgbench.run_ngspice("\n".join(deck) + "\n", "rate", corner.folder)
     data = measure.load_wrdata(os.path.join(corner.folder, "rate.dat"), WAVES)
+    fgbench.check_operating_point(data["time"], data["v(xtop.vwp)"], corner.vdd)
     shift = (measure.value_at(data["time"], data["v(xtop.fg)"], after - 0.5e-6)
              - measure.value_at(data["time"], data["v(xtop.fg)"], before - 0.5e-6))
     if shift >= 0:

@@ -1,4 +1,4 @@
-.subckt ota INP INN OUT TRACK TRACKB IB VPP VSS
+.subckt ota INP INN OUT TRACK TRACKB IB VPP VHI VSS
 
 * BIAS MIRROR
 XMBIAS IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; takes the 1 uA bias, long L for mirror accuracy
@@ -23,8 +23,10 @@ XRZERO FIRST ZERO VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.8        ; 50 kohm, 
 XCC ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=16 l=16                   ; 0.5 pF, loop crossover near 1.7 MHz
 
 * TRACKING SWITCHES
-XSSERVO INM TRACK INN VPP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; minimum size, inputs sit near VPP
-XSTRACK INM TRACKB OUT VPP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Wells on VHI, not VPP: with VPP at 0 V a VPP well would forward-bias from
+* NS and pull the bias FET's source and well down, moving the FG.
+XSSERVO INM TRACK INN VHI sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; minimum size, inputs sit near VPP
+XSTRACK INM TRACKB OUT VHI sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
 CWIRE_FIRST FIRST VSS 3f
