@@ -182,7 +182,8 @@ class Schedule:
         for name in ("p_rd", "p_cg", "p_wp", "p_bd"):
             self.set(name, 1)
             self.wait(1)
-        self.wait(2)
+        # with the step clock of p_bd, two clocks of servo settling, as the sequencer
+        self.wait(1)
         if inject:
             self.set("p_id", 1)
         self.wait(t_inject)

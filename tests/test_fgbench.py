@@ -1,0 +1,84 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import fgbench  # noqa: E402
+import program  # noqa: E402
+
+# EXPONENTIAL READ CURVE WITH A KNOWN SLOPE
+# I = 100 nA at 2.2 V, falling e-fold every 0.1 V as the gate rises
+VOLTS = [1.8 + 0.01 * i for i in range(81)]
+AMPS = [100e-9 * math.exp(-(v - 2.2) / 0.1) for v in VOLTS]
+
+
+def test_gate_for_current_hits_known_points():
+    assert fgbench.gate_for_current(VOLTS, AMPS, 100e-9) == pytest.approx(2.2, abs=1e-9)
+    assert fgbench.gate_for_current(VOLTS, AMPS, 100e-9 * math.e) == pytest.approx(2.1, abs=1e-9)
+
+
+def test_gate_for_current_either_sweep_order():
+    assert fgbench.gate_for_current(VOLTS[::-1], AMPS[::-1], 50e-9) == pytest.approx(
+        fgbench.gate_for_current(VOLTS, AMPS, 50e-9))
+
+
+def test_gate_for_current_off_the_curve_fails():
+    with pytest.raises(fgbench.BenchError):
+        fgbench.gate_for_current(VOLTS, AMPS, 1e-3)
+
+
+def test_current_at_gate_and_slope():
+    assert fgbench.current_at_gate(VOLTS, AMPS, 2.3) == pytest.approx(100e-9 / math.e, rel=1e-6)
+    assert fgbench.gm_over_i(VOLTS, AMPS, 2.2) == pytest.approx(10.0, rel=1e-6)
+    with pytest.raises(fgbench.BenchError):
+        fgbench.current_at_gate(VOLTS, AMPS, 5.0)
+
+
+def test_values_reads_last_and_fails_on_missing():
+    log = "pm_deg = 61.5\nother = 2\npm_deg = 62.5\n"
+    assert fgbench.values(log, ["pm_deg"]) == {"pm_deg": 62.5}
+    with pytest.raises(fgbench.BenchError):
+        fgbench.values(log, ["ugf_hz"])
+
+
+ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "d",
+       "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "25", "SIGNOFF_VPP": "5.25", "SIGNOFF_VDDL": "1.8"}
+
+
+def test_corner_reads_environment():
+    corner = fgbench.Corner(ENV)
+    assert (corner.vdd, corner.vpp, corner.temp) == (3.3, 5.25, 25.0)
+
+
+def test_corner_missing_or_garbled_fails():
+    missing = dict(ENV)
+    del missing["SIGNOFF_VPP"]
+    with pytest.raises(fgbench.BenchError):
+        fgbench.Corner(missing)
+    with pytest.raises(fgbench.BenchError):
+        fgbench.Corner(dict(ENV, SIGNOFF_VDD="three"))
+
+
+def test_operating_point_check():
+    fgbench.check_operating_point([0, 1e-6], [3.3, 3.3], 3.3)
+    with pytest.raises(fgbench.BenchError):
+        fgbench.check_operating_point([0, 1e-6], [6.9, 6.9], 3.3)
+
+
+def test_width_table_lookup_and_missing_entry():
+    assert program.width_table_entry(fgbench.Corner(ENV)) >= 1
+    with pytest.raises(fgbench.BenchError):
+        program.width_table_entry(fgbench.Corner(dict(ENV, SIGNOFF_VPP="5.1")))
+
+
+def test_schedule_orders_program_phase():
+    schedule = fgbench.Schedule()
+    schedule.program_pulse(3)
+    rises = {name: [t for t, level in events if level == 1] for name, events in schedule.events.items()}
+    falls = {name: [t for t, level in events[1:] if level == 0] for name, events in schedule.events.items()}
+    order_in = ["p_rd", "p_cg", "p_wp", "p_bd", "p_id"]
+    assert [rises[name][0] for name in order_in] == sorted(rises[name][0] for name in order_in)
+    assert rises["p_id"][0] - rises["p_bd"][0] == pytest.approx(2e-6)
+    assert [falls[name][0] for name in reversed(order_in)] == sorted(falls[name][0] for name in order_in)
