@@ -31,6 +31,11 @@ smoke: all
 	iverilog -g2012 -o build/smoke/seq_smoke.vvp tests/cases/seq_smoke_tb.sv rtl/fgtrim_seq.sv
 	vvp -n build/smoke/seq_smoke.vvp | tee build/smoke/seq_smoke.log
 	@grep -q ' 0 failed' build/smoke/seq_smoke.log
+	cd build/smoke && ROOT=$(CURDIR) ngspice -b $(CURDIR)/tests/cases/cosim_smoke.sp > cosim_smoke.log 2>&1
+	@grep -E '^(done|pulses) = ' build/smoke/cosim_smoke.log
+	@grep -q '^done = 1$$' build/smoke/cosim_smoke.log && grep -q '^pulses = 5$$' build/smoke/cosim_smoke.log
+	cd build/smoke && ROOT=$(CURDIR) ngspice -b $(CURDIR)/tests/cases/level_shifter_ss_cold.sp > level_shifter.log 2>&1
+	@test $$(grep -c '^out_at_powerup *= *[0-9.e+-]*e-0[0-9]' build/smoke/level_shifter.log) -eq 2
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

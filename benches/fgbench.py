@@ -86,18 +86,29 @@ def run_ngspice(deck_text, name, folder, timeout=3600):
         text = handle.read()
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    return check_log(text, name, log)
+
+
+def check_log(text, name="deck", log="its log"):
+    """Raises on any error in an ngspice log but the two known retries, and
+    returns the log with their counts appended."""
     # The Icarus shim cannot step back when ngspice rejects a time point just
     # after a clock edge, and reports it as an error. The RTL only samples its
     # inputs on clock edges, where the analog outputs are settled, so these
     # lines alone are counted and not taken as a failed run.
     reversals = len(re.findall(r"^Error: time reversal .* in Icarus Shim VPI!$", text, re.MULTILINE))
     text = re.sub(r"^Error: time reversal .* in Icarus Shim VPI!$", "", text, flags=re.MULTILINE)
+    # A singular matrix inside a transient makes ngspice cut the step and retry,
+    # so those warnings are counted too. A run that cannot recover still stops
+    # with one of the errors below, and a false start fails the operating-point check.
+    singular = len(re.findall(r"^Warning: singular matrix:", text, re.MULTILINE))
+    text = re.sub(r"^Warning: singular matrix:.*$", "", text, flags=re.MULTILINE)
     for pattern in (r"^Error", r"Unable to open", r"singular matrix", r"Timestep too small", r"simulation\(s\) aborted",
                     r"doAnalyses: .*failed"):
         hit = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
         if hit:
             raise BenchError(f"{name}: ngspice reported '{hit.group(0)}', see {log}")
-    return text + f"\ncosim_time_reversals = {reversals}\n"
+    return text + f"\ncosim_time_reversals = {reversals}\nsingular_matrix_retries = {singular}\n"
 
 
 def values(log, names):

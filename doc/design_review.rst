@@ -5,7 +5,11 @@ The plan was reviewed before design work by reading it against the requirements,
 working each case by hand. The table keeps every finding, what was changed, and
 the bench or run that covers it. Rows R1 to R11 come from that review. Rows C1
 to C3 come from a second reading of the plan and were checked against the first
-transistor circuit.
+transistor circuit. Rows D1 to D4 come from a review of the changes made while
+building the first circuit (the test_en pin, the comparator without a separate
+common-gate stage, the OTA switch wells on VHI, the bias generator, level
+shifters, gate drivers and DAC unit), by a reviewer who read only the
+requirements, the plan and the list of changes, and worked the cases by hand.
 
 .. list-table::
    :header-rows: 1
@@ -130,3 +134,33 @@ transistor circuit.
        rule for the drawn cell.
      - program bench (error_pct with VPP at 0 V). The extracted check waits for the
        layout and is listed.
+   * - D1
+     - Boot: the DAC gate line (about 11 pF) has no start-up assist and settles
+       through IREF alone, so the DAC may read 25 to 45% low at the 100 us strobe
+       and a cell below target reads as above.
+     - major
+     - No assist built yet. The boot bench strobes at 100 us with the cell 5% below
+       target as well as 5% above, so a slow DAC shows as a wrong decision.
+     - boot bench at every corner, three supply orders, both cell states.
+   * - D2
+     - The boot bench would only boot a programmed cell, where a low DAC gives the
+       expected decision.
+     - major
+     - Wrong for this bench: it boots the cell 5% above and 5% below the target.
+     - boot bench (below_decision must be 0).
+   * - D3
+     - verify_10n: counted from the first exit clock of the program phase, the
+       strobe lands at 54 us, past the 50 us limit.
+     - major
+     - The read phase is counted from the read drain's return to the cascode (p_rd
+       low), when the read path is connected. The bench strobes 50 us after that
+       edge, so reset and mirror recovery fall inside the 50 us.
+     - verify_10n prints strobe_us, the strobe's delay after p_rd falls.
+   * - D4
+     - Level shifter at ss, -40 C, VDDL 1.62 V, VHI 5.0 to 5.5 V: the pull-down might
+       not overcome the wider pFET load, so the latch would never enter the program
+       state.
+     - major
+     - Not a fault in simulation: the schematic flips in 3.5 ns at 5.0 V and 2.4 ns at
+       5.5 V and comes up with OUT low.
+     - tests/cases/level_shifter_ss_cold.sp.

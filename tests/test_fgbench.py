@@ -82,3 +82,21 @@ def test_schedule_orders_program_phase():
     assert [rises[name][0] for name in order_in] == sorted(rises[name][0] for name in order_in)
     assert rises["p_id"][0] - rises["p_bd"][0] == pytest.approx(2e-6)
     assert [falls[name][0] for name in reversed(order_in)] == sorted(falls[name][0] for name in order_in)
+
+
+# NGSPICE LOG CLASSIFICATION
+REVERSAL = "Error: time reversal (3.8e-05->3.79e-05) in Icarus Shim VPI!"
+SINGULAR = "Warning: singular matrix:  check node xtop.ns"
+
+
+def test_known_retries_are_counted():
+    text = fgbench.check_log("\n".join(["Doing analysis", REVERSAL, REVERSAL, SINGULAR, "done"]))
+    assert fgbench.values(text, ["cosim_time_reversals", "singular_matrix_retries"]) == {
+        "cosim_time_reversals": 2, "singular_matrix_retries": 1}
+
+
+def test_other_errors_fail():
+    for line in ("Error: unknown subckt: x1 fgtrim", "doAnalyses: TRAN:  Timestep too small",
+                 "ngspice: simulation(s) aborted", "Unable to open input file fgtrim_seq.vvp"):
+        with pytest.raises(fgbench.BenchError):
+            fgbench.check_log("\n".join([REVERSAL, line]))
