@@ -103,12 +103,20 @@ def check_log(text, name="deck", log="its log"):
     # with one of the errors below, and a false start fails the operating-point check.
     singular = len(re.findall(r"^Warning: singular matrix:", text, re.MULTILINE))
     text = re.sub(r"^Warning: singular matrix:.*$", "", text, flags=re.MULTILINE)
+    # An xhigh_po body expression can overflow while ngspice tries dynamic gmin
+    # stepping for the operating point. That attempt is dropped, and the result
+    # stands only where a later stepping method completed.
+    overflow = r"^Error: .* out of range for \^\n\s*in line b\.\S*\.brbody$"
+    op_retries = len(re.findall(overflow, text, re.MULTILINE))
+    if op_retries and re.search(r"^Note: (True gmin|Source) stepping completed", text, re.MULTILINE):
+        text = re.sub(overflow, "", text, flags=re.MULTILINE)
     for pattern in (r"^Error", r"Unable to open", r"singular matrix", r"Timestep too small", r"simulation\(s\) aborted",
                     r"doAnalyses: .*failed"):
         hit = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
         if hit:
             raise BenchError(f"{name}: ngspice reported '{hit.group(0)}', see {log}")
-    return text + f"\ncosim_time_reversals = {reversals}\nsingular_matrix_retries = {singular}\n"
+    return (text + f"\ncosim_time_reversals = {reversals}\nsingular_matrix_retries = {singular}\n"
+            f"operating_point_retries = {op_retries}\n")
 
 
 def values(log, names):
@@ -247,7 +255,8 @@ def top_instance(code_prefix="c"):
 
 # The xhigh_po model can settle the operating point hundreds of volts off, so
 # the well, NS and VHI nets start from their real values.
-NODESET = ".nodeset v(xtop.vwp)={vdd} v(xtop.ns)={vdd} v(xtop.vref)={vdd-0.2} v(xtop.vhi)={max(vpp,vdd)}"
+NODESET = (".nodeset v(xtop.vwp)={vdd} v(xtop.ns)={vdd} v(xtop.vref)={vdd-0.2} v(xtop.vhi)={max(vpp,vdd)}"
+           " v(xtop.cgo)={vdd-0.2} v(xtop.xota.first)={vpp-1.2} v(xtop.xota.zero)={vpp-1.2}")
 
 
 def check_operating_point(times, vwp, vdd, when=0.5e-6):

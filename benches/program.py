@@ -177,7 +177,8 @@ def main():
         log = fgbench.run_ngspice(program_deck(corner, fg_start, t_inject), "program", corner.folder)
         data = measure.load_wrdata(os.path.join(corner.folder, "program.dat"), WAVES)
         figures = analyse(corner, data, volts, amps, t_inject)
-        figures.update(fgbench.values(log, ["cosim_time_reversals", "singular_matrix_retries"]))
+        figures.update(fgbench.values(log, ["cosim_time_reversals", "singular_matrix_retries",
+                                              "operating_point_retries"]))
     except (fgbench.BenchError, measure.MeasureError) as error:
         fgbench.fail(str(error))
     for name, value in figures.items():

@@ -100,3 +100,16 @@ def test_other_errors_fail():
                  "ngspice: simulation(s) aborted", "Unable to open input file fgtrim_seq.vvp"):
         with pytest.raises(fgbench.BenchError):
             fgbench.check_log("\n".join([REVERSAL, line]))
+
+
+OVERFLOW = "Error: 6.27112e+218, 2 out of range for ^\n    in line b.xtop.xota.xrzero.brbody"
+
+
+def test_resistor_overflow_counts_only_when_stepping_recovers():
+    recovered = "\n".join(["Note: Starting dynamic gmin stepping", OVERFLOW,
+                           "Warning: Dynamic gmin stepping failed", "Note: True gmin stepping completed"])
+    text = fgbench.check_log(recovered)
+    assert fgbench.values(text, ["operating_point_retries"]) == {"operating_point_retries": 1}
+    with pytest.raises(fgbench.BenchError):
+        fgbench.check_log("\n".join(["Note: Starting dynamic gmin stepping", OVERFLOW,
+                                     "Warning: Dynamic gmin stepping failed"]))
