@@ -29,7 +29,9 @@ requirements, the plan and the list of changes, and worked the cases by hand.
        the tester from a table by VPP, temperature and target, made at typical
        process (tables/t_inject.csv, ``make width-table``).
      - program bench, rows program_every_corner and programmed_error at ss_cold and
-       ff_hot. The table holds the three corner points so far. The full sweep of
+       ff_hot. In the last whole run ss_cold needed 61 pulses nominal and up to 98
+       in its samples (steps of 0.11 to 0.19%), past the plan's 80, and one sample
+       had not reached DONE after 6.6 ms. The table holds the three corner points so far. The full sweep of
        pulses to DONE over VPP and temperature is not built yet and is listed in
        signoff/pending.
    * - R2
@@ -71,7 +73,8 @@ requirements, the plan and the list of changes, and worked the cases by hand.
        drain control), and two clocks of servo settling pass before the injector
        drain steps.
      - prog_current averages VPP plus VDDA current over a whole program phase with
-       its transitions and prints the peak. The program bench prints fg_step_mv, the
+       its transitions (17 uA at tt) and prints the peak (about 0.3 mA at a switch
+       step, whose source and duration are not traced yet). The program bench prints fg_step_mv, the
        FG excursion at the injector-drain step.
    * - R7
      - rst_n during injection flips every switch at once.

@@ -21,9 +21,26 @@ kud-fgtrim is a one-time-programmable analog trim cell for SKY130. A microcontro
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematic (no block is drawn yet) in ngspice 45 with the sky130A models, run by `signoff sim` or `signoff run` on `signoff/fgtrim.toml`. The run that made each figure is named beside it. No figure comes from the model, which is not built yet, or from an extracted layout.
+Every figure below comes from a transistor-level simulation of the schematic (no block is drawn yet) in ngspice 45 with the sky130A models. No figure comes from the model, which is not built yet, or from an extracted layout. All figures below come from the last whole run of `make test` (`signoff run signoff/fgtrim.toml`) on a clean clone, on the schematic. "Worst" is over the corners and samples named.
 
-RESULTS_TABLE
+| Row | Limit | Result (schematic) | Corners and samples | Status |
+|---|---|---|---|---|
+| Whole circuit programs from 90% to DONE, typical | DONE | DONE after 32 pulses | tt | met |
+| Whole circuit programs from 90% to DONE | DONE | DONE after 32, 61 and 17 pulses | tt, ss_cold, ff_hot | met |
+| Programmed error, 100 nA, VPP removed before IOUT is read | ±3% | +0.60% to +1.08% (tt), +0.59% to +1.00% (ss_cold, 3 of 5 samples), +0.27% to +1.00% (ff_hot) | 3 corners, 5 samples each | pending: ss_cold sample 4 aborted (see below) |
+| Last-pulse step at 100 nA | ≤ 0.5% | 0.34% | tt | met |
+| Verify at 10 nA, ±2%, strobe 50 us after the read drain returns | 0 errors | 0 | ss_cold | met (schematic comparator) |
+| Read disturb, 100 read phases at 85 C, 3.6 V | < 1 mV | under 0.001 mV | all three corners | met |
+| Program-bias loop phase margin | ≥ 60° | 90.7° (tt), 97.2° (ss_cold), 87.6° (ff_hot); DC loop gain 72, 76, 65 dB | 3 corners | met |
+| Programming current, VPP plus VDDA, whole program phase | ≤ 60 uA | 17.0 uA (peak 307 uA at a transition) | tt | met |
+| Boot decision, strobe 100 us after the supplies settle, cell ±5%, three supply orders | 0 errors | 0; FG shift under 0.03 mV; VPP back-feed at most 0.13 uA | 3 corners | met |
+| Verify at 1 nA, ±5%, 200 us (stretch) | 0 errors | 0 | 3 corners | met |
+| Model pulse count, model range | ±10%, ±3% | not built | | pending |
+| Sequencer bench, reset test, routing and slack | | not built | | pending |
+
+The bias-loop figures come from the `.ac` deck `benches/bias_loop.sp`, the others from the command benches in `benches/`. The program bench also prints the FG excursion at the injector-drain step (about -36 mV at tt, recovered by the servo within the two settling clocks), the CG headroom (VPP less the highest CG while injecting, 410 to 496 mV) and IOUT with VPP still on (about 0.5% lower than after VPP is removed).
+
+At ss_cold the step per pulse is only 0.11 to 0.19% with the typical-process width, so the nominal run and the samples need 61 to 98 pulses, against 32 at tt. Mismatch sample 4 stopped with "Timestep too small" 0.63 ms into the run, and sample 2 had not reached DONE after 134 pulses, with the control gate seen 0.96 V above VPP at some point while injecting, so the programmed-error row lacks two of its 15 values and stays pending. Neither cause is traced yet. The whole run took about 75 minutes on 8 cores, well over the 30 minutes aimed at, because each ss_cold program transient takes 25 to 40 CPU minutes.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
 
