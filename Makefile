@@ -18,7 +18,7 @@ build/fgtrim_seq.vvp: rtl/fgtrim_seq.sv
 # MAIN JOB
 # programs the cell at the typical corner and prints pulses, DONE and IOUT
 program: all
-	signoff sim signoff/fgtrim.toml program --corner tt
+	signoff sim signoff/fgtrim.toml program --corner tt --samples 0
 
 # TESTS
 test: unit smoke signoff
