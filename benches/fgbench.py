@@ -259,6 +259,17 @@ NODESET = (".nodeset v(xtop.vwp)={vdd} v(xtop.ns)={vdd} v(xtop.vref)={vdd-0.2} v
            " v(xtop.cgo)={vdd-0.2} v(xtop.xota.first)={vpp-1.2} v(xtop.xota.zero)={vpp-1.2}")
 
 
+def check_within_rails(times, waves, low, high):
+    """No node of the cell can leave the supplies by more than a junction drop.
+    A record that does shows a time step the solver accepted wrongly, whose
+    charge the FG then keeps, so the run fails."""
+    for name, series in waves.items():
+        for when, value in zip(times, series):
+            if not low <= value <= high:
+                raise BenchError(f"{name} reached {value:.3f} V at {1e6 * when:.3f} us, outside "
+                                 f"{low:.2f} to {high:.2f} V: solver failure")
+
+
 def check_operating_point(times, vwp, vdd, when=0.5e-6):
     """A start whose well is not on VDDA is a false operating point."""
     import measure

@@ -120,6 +120,8 @@ def program_deck(corner, fg_start, t_inject):
 def analyse(corner, data, volts, amps, t_inject):
     t = data["time"]
     fgbench.check_operating_point(t, data["v(xtop.vwp)"], corner.vdd)
+    fgbench.check_within_rails(t, {name: data[name] for name in ("v(xtop.fg)", "v(xtop.cg)", "v(xtop.vwp)")},
+                               -0.7, max(corner.vpp, corner.vdd) + 0.7)
     half = corner.vddl / 2
     iout = [-value for value in data["i(VIOUT)"]]
     start_current = measure.mean_between(t, iout, 5e-6, 8.5e-6)

@@ -42,7 +42,8 @@ requirements, the plan and the list of changes, and worked the cases by hand.
        density, bias drain on VDDA while programming.
      - program bench prints cg_margin_mv (VPP less the highest CG while injecting) at
        every corner: 410 to 496 mV in the last whole run, but -964 mV in ss_cold
-       mismatch sample 2, which did not reach DONE and is not traced yet. The row of its own and the code-31 run at ff_hot are not built
+       mismatch sample 2, where the solver blew up at a switch step (see
+       doc/failures). The row of its own and the code-31 run at ff_hot are not built
        yet and are listed.
    * - R3
      - VDDA up while VPP is at 0 V or ramping: the VWP-to-VPP pFET and its well

@@ -113,3 +113,10 @@ def test_resistor_overflow_counts_only_when_stepping_recovers():
     with pytest.raises(fgbench.BenchError):
         fgbench.check_log("\n".join(["Note: Starting dynamic gmin stepping", OVERFLOW,
                                      "Warning: Dynamic gmin stepping failed"]))
+
+
+def test_rails_check_passes_inside_and_names_the_excursion():
+    fgbench.check_within_rails([0, 1e-6], {"v(fg)": [2.2, 3.7]}, -0.7, 5.95)
+    for bad in ([2.2, -3.4], [2.2, 6.1]):
+        with pytest.raises(fgbench.BenchError, match="v\\(fg\\)"):
+            fgbench.check_within_rails([0, 1e-6], {"v(fg)": bad}, -0.7, 5.95)

@@ -40,7 +40,7 @@ Every figure below comes from a transistor-level simulation of the schematic (no
 
 The bias-loop figures come from the `.ac` deck `benches/bias_loop.sp`, the others from the command benches in `benches/`. The program bench also prints the FG excursion at the injector-drain step (about -36 mV at tt, recovered by the servo within the two settling clocks), the CG headroom (VPP less the highest CG while injecting, 410 to 496 mV) and IOUT with VPP still on (about 0.5% lower than after VPP is removed).
 
-At ss_cold the step per pulse is only 0.11 to 0.19% with the typical-process width, so the nominal run and the samples need 61 to 98 pulses, against 32 at tt. Mismatch sample 4 stopped with "Timestep too small" 0.63 ms into the run, and sample 2 had not reached DONE after 134 pulses, with the control gate seen 0.96 V above VPP at some point while injecting, so the programmed-error row lacks two of its 15 values and stays pending. Neither cause is traced yet. The whole run took about 75 minutes on 8 cores, well over the 30 minutes aimed at, because each ss_cold program transient takes 25 to 40 CPU minutes.
+At ss_cold the step per pulse is only 0.11 to 0.19% with the typical-process width, so the nominal run and the samples need 61 to 98 pulses, against 32 at tt. In mismatch samples 2 and 4 the solver blew up at a switch step (the FG driven to -15 V within accepted time points), which the program bench now rejects, so the programmed-error row lacks two of its 15 values and stays pending. The cause is not traced yet. The whole run took about 75 minutes on 8 cores, well over the 30 minutes aimed at, because each ss_cold program transient takes 25 to 40 CPU minutes.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
 

@@ -6,4 +6,6 @@ Cause: not found yet. The step fails during a switch transition, where the d_cos
 
 Fix: none yet. The row programmed_error stands in signoff/pending with this reason. The first things to try are an estimated wire load on every gate-driver node and a run of that sample with the sequencer's outputs held off the clock edge.
 
-In the same run, mismatch sample 2 at ss_cold had not reached DONE after 134 pulses, and the bench's CG headroom figure read -964 mV: at some point during injection the control gate stood about 0.96 V above VPP. The other ss_cold runs kept 410 to 496 mV of headroom. This is not traced yet either. The bench records the highest CG in each injection window, so a short spike at a transition and a servo that has lost regulation read alike. The waveform of that sample is the place to start.
+In the same run, mismatch sample 2 at ss_cold had not reached DONE after 134 pulses, and its CG headroom read -964 mV. Its waveform shows why: at 2280.001 us, on the clock edge that steps the well to VPP, the solver accepted time points with the FG at -15 V and the CG at -11 V, and the FG came out of it 6.7 V lower than it went in. No device of the cell can move that charge, so this is a solver failure, not circuit behaviour. Sample 4 shows the same start at 627.001 us before ngspice gives up. No other run of the 18 leaves the rails.
+
+The program bench now fails any run in which FG, CG or VWP leaves the supplies by more than 0.7 V, naming the node and the time, instead of measuring a record that has lost its charge.
