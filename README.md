@@ -27,7 +27,7 @@ Every figure below comes from a transistor-level simulation of the schematic (no
 |---|---|---|---|---|
 | Whole circuit programs from 90% to DONE, typical | DONE | DONE after 32 pulses | tt | met |
 | Whole circuit programs from 90% to DONE | DONE | DONE after 32, 61 and 17 pulses | tt, ss_cold, ff_hot | met |
-| Programmed error, 100 nA, VPP removed before IOUT is read | ±3% | +0.60% to +1.08% (tt), +0.59% to +1.00% (ss_cold, 3 of 5 samples), +0.27% to +1.00% (ff_hot) | 3 corners, 5 samples each | pending: ss_cold sample 4 aborted (see below) |
+| Programmed error, 100 nA, VPP removed before IOUT is read | ±3% | +0.60% to +1.08% (tt), +0.59% to +1.00% (ss_cold, 3 of 5 samples), +0.27% to +1.00% (ff_hot) | 3 corners, 5 samples each | pending: ss_cold samples 2 and 4 rejected (see below) |
 | Last-pulse step at 100 nA | ≤ 0.5% | 0.34% | tt | met |
 | Verify at 10 nA, ±2%, strobe 50 us after the read drain returns | 0 errors | 0 | ss_cold | met (schematic comparator) |
 | Read disturb, 100 read phases at 85 C, 3.6 V | < 1 mV | under 0.001 mV | all three corners | met |
@@ -40,7 +40,7 @@ Every figure below comes from a transistor-level simulation of the schematic (no
 
 The bias-loop figures come from the `.ac` deck `benches/bias_loop.sp`, the others from the command benches in `benches/`. The program bench also prints the FG excursion at the injector-drain step (about -36 mV at tt, recovered by the servo within the two settling clocks), the CG headroom (VPP less the highest CG while injecting, 410 to 496 mV) and IOUT with VPP still on (about 0.5% lower than after VPP is removed).
 
-At ss_cold the step per pulse is only 0.11 to 0.19% with the typical-process width, so the nominal run and the samples need 61 to 98 pulses, against 32 at tt. In mismatch samples 2 and 4 the solver blew up at a switch step (the FG driven to -15 V within accepted time points), which the program bench now rejects, so the programmed-error row lacks two of its 15 values and stays pending. The cause is not traced yet. The whole run took about 75 minutes on 8 cores, well over the 30 minutes aimed at, because each ss_cold program transient takes 25 to 40 CPU minutes.
+At ss_cold the step per pulse is only 0.11 to 0.19% with the typical-process width, so the nominal run and the samples need 61 to 98 pulses, against 32 at tt. In mismatch samples 2 and 4 the solver blew up at a switch step (the FG driven to -15 V within accepted time points), which the program bench now rejects, so the programmed-error row lacks two of its 15 values and stays pending. The cause is not traced yet. The whole run took about 63 minutes on 8 cores (3696 s in the spec check), well over the 30 minutes aimed at, because each ss_cold program transient takes 25 to 55 CPU minutes.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
 
