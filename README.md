@@ -21,7 +21,7 @@ kud-fgtrim is a one-time-programmable analog trim cell for SKY130. A microcontro
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematic (no block is drawn yet) in ngspice 45 with the sky130A models. No figure comes from the model, which is not built yet, or from an extracted layout. All figures below come from the last whole run of `make test` (`signoff run signoff/fgtrim.toml`) on a clean clone, on the schematic. "Worst" is over the corners and samples named.
+Every figure below comes from a transistor-level simulation of the schematic (no block is drawn yet) in ngspice 45 with the sky130A models, in the last whole run of `make test` (`signoff run signoff/fgtrim.toml`) on a clean clone. No figure comes from the model, which is not built yet, or from an extracted layout.
 
 | Row | Limit | Result (schematic) | Corners and samples | Status |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from a transistor-level simulation of the schematic (no
 | Model pulse count, model range | ±10%, ±3% | not built | | pending |
 | Sequencer bench, reset test, routing and slack | | not built | | pending |
 
-The bias-loop figures come from the `.ac` deck `benches/bias_loop.sp`, the others from the command benches in `benches/`. The program bench also prints the FG excursion at the injector-drain step (about -36 mV at tt, recovered by the servo within the two settling clocks), the CG headroom (VPP less the highest CG while injecting, 410 to 496 mV) and IOUT with VPP still on (about 0.5% lower than after VPP is removed).
+The bias-loop figures come from the `.ac` deck `benches/bias_loop.sp`, the others from the command benches in `benches/`. The program bench also prints the FG excursion in the first microsecond after the injector-drain step (about -36 mV at tt), the CG headroom (VPP less the highest CG while injecting, 410 to 496 mV) and IOUT with VPP still on (about 0.5% lower than after VPP is removed).
 
 At ss_cold the step per pulse is only 0.11 to 0.19% with the typical-process width, so the nominal run and the samples need 61 to 98 pulses, against 32 at tt. In mismatch samples 2 and 4 the solver blew up at a switch step (the FG driven to -15 V within accepted time points), which the program bench now rejects, so the programmed-error row lacks two of its 15 values and stays pending. The cause is not traced yet. The whole run took about 63 minutes on 8 cores (3696 s in the spec check), well over the 30 minutes aimed at, because each ss_cold program transient takes 25 to 55 CPU minutes.
 
