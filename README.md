@@ -50,8 +50,8 @@ Two commands do all set-up, from a clean clone:
 
 | Command | What it does |
 |---|---|
-| `make program` | builds the injection model and the sequencer, then programs the cell at the typical corner and prints pulses, DONE and IOUT |
-| `make test` | builds everything, runs the unit tests and the sequencer smoke test, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (`.ci/run` calls it) |
+| `make program` | builds the injection model and the sequencer, then programs the cell at the typical corner (nominal, no mismatch sample) and prints pulses, DONE and IOUT, in about 15 minutes |
+| `make test` | builds everything, runs the unit tests of the measurement code, the sequencer's Icarus smoke test, a short d_cosim deck and the level-shifter deck at ss and -40 C, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (`.ci/run` calls it) |
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim Icarus library, OpenVAF, Icarus Verilog 13, Yosys, Python 3 with pytest (installed by `.ci/run`), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
