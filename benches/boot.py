@@ -17,7 +17,7 @@ RAMP = 10e-6
 DOWN = 2e-6           # all supplies leave their operating values here
 SETTLED = 42e-6       # last supply reaches its value here
 STROBE = SETTLED + 100e-6
-WAVES = ["v(cmp_out)", "v(cmp_clk)", "v(xtop.fg)", "i(VVPP)", "v(xtop.vwp)"]
+WAVES = ["v(cmp_out)", "v(cmp_clk)", "v(xtop.fg)", "i(VVPP)"]
 
 # supply ramps after the power-down: (start of VPP ramp or None, start of VDDA and VDDL ramp)
 ORDERS = {"vpp_last": (32e-6, 22e-6), "vpp_absent": (None, 32e-6), "vpp_first": (22e-6, 32e-6)}
@@ -47,14 +47,8 @@ def run(corner, order, fg, label):
              "IIREF iref 0 100n", "IIBIAS ibias 0 1u", "VIOUT iout 0 1.5", "CCMPOUT cmp_out 0 5f"]
     deck = fgbench.deck_head(corner, f"boot {label}") + lines + schedule.sources()
     deck += fgbench.code_ties(16)
-    deck += [fgbench.top_instance(), f".ic v(xtop.fg)={fg:.6f}",
-             ".control", fgbench.osdi_control(), "set wr_singlescale", "set wr_vecnames",
-             "save " + " ".join(WAVES), f"tran 20n {stop:.6e} 0 200n",
-             f"wrdata {label}.dat " + " ".join(WAVES), ".endc", ".end"]
-    fgbench.run_ngspice("\n".join(deck) + "\n", label, corner.folder)
-    data = measure.load_wrdata(os.path.join(corner.folder, f"{label}.dat"), WAVES)
+    data = fgbench.run_transient(corner, label, deck, fg, WAVES, stop)
     t = data["time"]
-    fgbench.check_operating_point(t, data["v(xtop.vwp)"], corner.vdd)
     strobes = measure.crossings(t, data["v(cmp_clk)"], corner.vddl / 2, "rise")
     if len(strobes) != 1:
         raise fgbench.BenchError(f"{label}: expected one strobe")

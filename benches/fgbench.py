@@ -5,6 +5,8 @@ import re
 import subprocess
 import sys
 
+import measure
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
 CELLS = ["fg_cell", "fg_switches", "prog_bias", "ota", "bias_gen", "target_dac",
@@ -272,7 +274,6 @@ def check_within_rails(times, waves, low, high):
 
 def check_operating_point(times, vwp, vdd, when=0.5e-6):
     """A start whose well is not on VDDA is a false operating point."""
-    import measure
     value = measure.value_at(times, vwp, when)
     if abs(value - vdd) > 0.05:
         raise BenchError(f"false operating point: VWP at {value:.3f} V with VDDA at {vdd} V")
@@ -290,22 +291,30 @@ def supplies(iref="100n", vpp="{vpp}"):
             "CCMPOUT cmp_out 0 5f"]
 
 
+def run_transient(corner, name, lines, fg, waves, stop, step="20n", tmax="200n", fg_digits=6):
+    """Runs the top level from an FG start and returns the waves, with VWP,
+    once the operating-point check has passed."""
+    waves = list(waves) + ["v(xtop.vwp)"]
+    deck = lines + [top_instance(), f".ic v(xtop.fg)={fg:.{fg_digits}f}",
+                    ".control", osdi_control(), "set wr_singlescale", "set wr_vecnames",
+                    "save " + " ".join(waves), f"tran {step} {stop:.6e} 0 {tmax}",
+                    f"wrdata {name}.dat " + " ".join(waves), ".endc", ".end"]
+    run_ngspice("\n".join(deck) + "\n", name, corner.folder)
+    data = measure.load_wrdata(os.path.join(corner.folder, f"{name}.dat"), waves)
+    check_operating_point(data["time"], data["v(xtop.vwp)"], corner.vdd)
+    return data
+
+
 def calibrate_gate(corner, target, guess, volts, amps, iref="100n", rounds=2):
     """Moves the FG start so that IOUT, through the read mirror in mission mode,
     equals target. Each round is a short transient and a step along the read
     curve's slope. Returns the FG voltage and the last IOUT measured."""
     gate = guess
     for round_index in range(rounds + 1):
-        deck = deck_head(corner, "read current calibration")
-        deck += supplies(iref=iref) + Schedule().sources() + code_ties(16)
-        deck += [top_instance(), f".ic v(xtop.fg)={gate:.7f}",
-                 ".control", osdi_control(), "set wr_singlescale", "set wr_vecnames",
-                 "save i(VIOUT) v(xtop.vwp)", "tran 50n 40u 0 500n",
-                 "wrdata calibration.dat i(VIOUT) v(xtop.vwp)", ".endc", ".end"]
-        run_ngspice("\n".join(deck) + "\n", "calibration", corner.folder)
-        import measure
-        data = measure.load_wrdata(os.path.join(corner.folder, "calibration.dat"), ["i(VIOUT)", "v(xtop.vwp)"])
-        check_operating_point(data["time"], data["v(xtop.vwp)"], corner.vdd)
+        lines = deck_head(corner, "read current calibration")
+        lines += supplies(iref=iref) + Schedule().sources() + code_ties(16)
+        data = run_transient(corner, "calibration", lines, gate, ["i(VIOUT)"], 40e-6,
+                             step="50n", tmax="500n", fg_digits=7)
         current = -measure.mean_between(data["time"], data["i(VIOUT)"], 25e-6, 39e-6)
         if current <= 0:
             raise BenchError(f"IOUT reads {current:g} A in mission mode")

@@ -8,7 +8,7 @@ import fgbench  # noqa: E402
 import measure  # noqa: E402
 
 T_INJECT = 16
-WAVES = ["i(VVPP)", "i(VDDA)", "v(p_rd)", "v(xtop.fg)", "v(xtop.vwp)"]
+WAVES = ["i(VVPP)", "i(VDDA)", "v(p_rd)", "v(xtop.fg)"]
 
 
 def main():
@@ -21,20 +21,10 @@ def main():
         schedule.program_pulse(T_INJECT)
         schedule.wait(4)
         t_stop = schedule.time
-        deck = fgbench.deck_head(corner, "programming current")
-        deck += fgbench.supplies() + schedule.sources() + fgbench.code_ties(16)
-        deck += [fgbench.top_instance(),
-                 f".ic v(xtop.fg)={fg_start:.6f}",
-                 ".control", fgbench.osdi_control(),
-                 "set wr_singlescale", "set wr_vecnames",
-                 "save " + " ".join(WAVES),
-                 f"tran 20n {t_stop:.6e} 0 200n",
-                 "wrdata prog_current.dat " + " ".join(WAVES),
-                 ".endc", ".end"]
-        fgbench.run_ngspice("\n".join(deck) + "\n", "prog_current", corner.folder)
-        data = measure.load_wrdata(os.path.join(corner.folder, "prog_current.dat"), WAVES)
+        lines = fgbench.deck_head(corner, "programming current")
+        lines += fgbench.supplies() + schedule.sources() + fgbench.code_ties(16)
+        data = fgbench.run_transient(corner, "prog_current", lines, fg_start, WAVES, t_stop)
         t = data["time"]
-        fgbench.check_operating_point(t, data["v(xtop.vwp)"], corner.vdd)
         half = corner.vddl / 2
         begin = measure.crossings(t, data["v(p_rd)"], half, "rise")
         end = measure.crossings(t, data["v(p_rd)"], half, "fall")

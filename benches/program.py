@@ -81,9 +81,7 @@ def dut_lines():
            + " cmp_out done fail " + " ".join(f"cnt{i}" for i in range(8)) + " "
            + " ".join(f"dac{i}" for i in range(5))
            + " p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test seq_cosim")
-    top = ("XTOP vpp vdda vddl 0 iref ibias iout dac0 dac1 dac2 dac3 dac4 "
-           "p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test cmp_out fgtrim")
-    return ["* DEVICE UNDER TEST", seq, top, fgbench.NODESET]
+    return ["* DEVICE UNDER TEST", seq, fgbench.top_instance("dac")]
 
 
 WAVES = ["v(xtop.fg)", "v(xtop.vwp)", "v(xtop.cg)", "v(vpp)", "v(p_id)", "v(cmp_clk)", "v(done)", "v(fail)",

@@ -12,7 +12,7 @@ import fgbench  # noqa: E402
 import measure  # noqa: E402
 
 T_HOLD = 16
-WAVES = ["v(cmp_out)", "v(cmp_clk)", "v(p_rd)", "v(xtop.fg)", "v(xtop.vwp)"]
+WAVES = ["v(cmp_out)", "v(cmp_clk)", "v(p_rd)", "v(xtop.fg)"]
 
 
 def decide(corner, target, fg, strobe_after, label):
@@ -24,16 +24,10 @@ def decide(corner, target, fg, strobe_after, label):
     cycles = round(strobe_after / fgbench.CLOCK) - 5
     schedule.verify(cycles)
     schedule.wait(1)
-    deck = fgbench.deck_head(corner, f"verify {label}")
-    deck += fgbench.supplies(iref=f"{target:g}") + schedule.sources() + fgbench.code_ties(16)
-    deck += [fgbench.top_instance(), f".ic v(xtop.fg)={fg:.6f}",
-             ".control", fgbench.osdi_control(), "set wr_singlescale", "set wr_vecnames",
-             "save " + " ".join(WAVES), f"tran 20n {schedule.time:.6e} 0 200n",
-             f"wrdata {label}.dat " + " ".join(WAVES), ".endc", ".end"]
-    fgbench.run_ngspice("\n".join(deck) + "\n", label, corner.folder)
-    data = measure.load_wrdata(os.path.join(corner.folder, f"{label}.dat"), WAVES)
+    lines = fgbench.deck_head(corner, f"verify {label}")
+    lines += fgbench.supplies(iref=f"{target:g}") + schedule.sources() + fgbench.code_ties(16)
+    data = fgbench.run_transient(corner, label, lines, fg, WAVES, schedule.time)
     t = data["time"]
-    fgbench.check_operating_point(t, data["v(xtop.vwp)"], corner.vdd)
     read_start = measure.crossings(t, data["v(p_rd)"], corner.vddl / 2, "fall")
     strobes = measure.crossings(t, data["v(cmp_clk)"], corner.vddl / 2, "rise")
     if len(read_start) != 1 or len(strobes) != 1:

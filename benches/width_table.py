@@ -14,7 +14,7 @@ T_PROBE = 20
 VDDA = 3.3
 VDDL = 1.8
 POINTS = [(5.0, -40.0, 100e-9), (5.25, 25.0, 100e-9), (5.5, 85.0, 100e-9)]
-WAVES = ["v(xtop.fg)", "v(xtop.vwp)"]
+WAVES = ["v(xtop.fg)"]
 
 
 def typical_corner(folder, vpp, temp):
@@ -47,15 +47,9 @@ def rate(corner, target):
     schedule.program_pulse(T_PROBE)
     schedule.wait(3)
     after = schedule.time
-    deck = fgbench.deck_head(corner, "injection rate")
-    deck += fgbench.supplies(iref=f"{target:g}") + schedule.sources() + fgbench.code_ties(16)
-    deck += [fgbench.top_instance(), f".ic v(xtop.fg)={fg_start:.6f}",
-             ".control", fgbench.osdi_control(), "set wr_singlescale", "set wr_vecnames",
-             "save " + " ".join(WAVES), f"tran 20n {after:.6e} 0 200n",
-             "wrdata rate.dat " + " ".join(WAVES), ".endc", ".end"]
-    fgbench.run_ngspice("\n".join(deck) + "\n", "rate", corner.folder)
-    data = measure.load_wrdata(os.path.join(corner.folder, "rate.dat"), WAVES)
-    fgbench.check_operating_point(data["time"], data["v(xtop.vwp)"], corner.vdd)
+    lines = fgbench.deck_head(corner, "injection rate")
+    lines += fgbench.supplies(iref=f"{target:g}") + schedule.sources() + fgbench.code_ties(16)
+    data = fgbench.run_transient(corner, "rate", lines, fg_start, WAVES, after)
     shift = (measure.value_at(data["time"], data["v(xtop.fg)"], after - 0.5e-6)
              - measure.value_at(data["time"], data["v(xtop.fg)"], before - 0.5e-6))
     if shift >= 0:
