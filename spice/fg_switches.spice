@@ -38,9 +38,11 @@ XDCG2P GCG2 CGSB VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 XDCG2N GCG2 CGSB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * WELL SWITCH
-* carries the injector, bias and reference currents, about 15 uA
+* The VPP side carries the injector and bias currents, about 15 uA. The VDDA
+* side carries only the read current, and its on-resistance moves with its
+* well (VHI), so it is wide to keep VWP within 0.1 mV of VDDA in every mode.
 XSWP1 VWP GWP1 VPP VHI sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSWP2 VWP GWP2 VDDA VHI sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSWP2 VWP GWP2 VDDA VHI sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * INJECTOR DRAIN
 * the VSS side must stand the full VPP, so thick-oxide nFET; drop under 50 mV at 12 uA
@@ -66,4 +68,14 @@ CWIRE_DI DI VSS 3f
 CWIRE_DB DB VSS 3f
 CWIRE_DR DR VSS 2f
 CWIRE_CGO CGO VSS 3f
+CWIRE_GWP1 GWP1 VSS 1f
+CWIRE_GWP2 GWP2 VSS 1f
+CWIRE_GID1 GID1 VSS 1f
+CWIRE_GID2 GID2 VSS 1f
+CWIRE_GBD1 GBD1 VSS 1f
+CWIRE_GBD2 GBD2 VSS 1f
+CWIRE_GRD1 GRD1 VSS 1f
+CWIRE_GRD2 GRD2 VSS 1f
+CWIRE_GCG1 GCG1 VSS 1f
+CWIRE_GCG2 GCG2 VSS 1f
 .ends fg_switches
