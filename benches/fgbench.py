@@ -1,4 +1,5 @@
 """Shared pieces of the command benches: corner, decks, ngspice runs, searches."""
+import csv
 import math
 import os
 import re
@@ -78,17 +79,20 @@ def run_ngspice(deck_text, name, folder, timeout=3600):
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(deck_text)
+    before = os.times()
     try:
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
                                     stderr=subprocess.STDOUT, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name}: ngspice ran past {timeout} s")
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     with open(log) as handle:
         text = handle.read()
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    return check_log(text, name, log)
+    return check_log(text, name, log) + f"cpu_s = {cpu:.2f}\n"
 
 
 def check_log(text, name="deck", log="its log"):
@@ -272,6 +276,48 @@ def check_within_rails(times, waves, low, high):
                                  f"{low:.2f} to {high:.2f} V: solver failure")
 
 
+def check_supply(times, node, source, name, tolerance=0.05):
+    """A supply pin that leaves its source by more than the tolerance shows a
+    time step the solver accepted wrongly."""
+    for when, value, wanted in zip(times, node, source):
+        if abs(value - wanted) > tolerance:
+            raise BenchError(f"{name} at {value:.3f} V against its source at {wanted:.3f} V at "
+                             f"{1e6 * when:.3f} us: solver failure")
+
+
+def check_step_spread(fg_steps, factor=3.0):
+    """Every pulse injects about the same charge, so one FG step of more than
+    factor times the run's median shows charge the solver added."""
+    sizes = [abs(step) for step in fg_steps]
+    typical = measure.median(sizes)
+    for index, size in enumerate(sizes):
+        if size > factor * typical:
+            raise BenchError(f"pulse {index + 1} moved the FG by {1e3 * size:.3f} mV, over {factor:g} times "
+                             f"the median step of {1e3 * typical:.3f} mV: solver failure")
+
+
+def width_table_row(corner, decade=100e-9):
+    """The width table's row for the corner's VPP and temperature, at the target decade."""
+    path = os.path.join(ROOT, "tables", "t_inject.csv")
+    try:
+        with open(path) as handle:
+            rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+        for row in rows:
+            if (abs(float(row["vpp"]) - corner.vpp) < 1e-6 and abs(float(row["temp"]) - corner.temp) < 1e-6
+                    and abs(float(row["target"]) - decade) / decade < 1e-6):
+                entry = {"cycles": int(row["cycles"]), "fg_uv_per_cycle": float(row["fg_uv_per_cycle"])}
+                break
+        else:
+            raise BenchError(f"width table has no entry for VPP {corner.vpp} V, {corner.temp} C, {decade:g} A")
+    except OSError as error:
+        raise BenchError(f"width table unreadable: {error}")
+    except (KeyError, ValueError, TypeError) as error:
+        raise BenchError(f"width table row garbled: {error}")
+    if not 1 <= entry["cycles"] <= 255 or entry["fg_uv_per_cycle"] <= 0:
+        raise BenchError(f"width table entry {entry} out of range")
+    return entry
+
+
 def check_operating_point(times, vwp, vdd, when=0.5e-6):
     """A start whose well is not on VDDA is a false operating point."""
     value = measure.value_at(times, vwp, when)
@@ -291,12 +337,12 @@ def supplies(iref="100n", vpp="{vpp}"):
             "CCMPOUT cmp_out 0 5f"]
 
 
-def run_transient(corner, name, lines, fg, waves, stop, step="20n", tmax="200n", fg_digits=6):
+def run_transient(corner, name, lines, fg, waves, stop, step="20n", tmax="200n", fg_digits=6, control=()):
     """Runs the top level from an FG start and returns the waves, with VWP,
     once the operating-point check has passed."""
     waves = list(waves) + ["v(xtop.vwp)"]
     deck = lines + [top_instance(), f".ic v(xtop.fg)={fg:.{fg_digits}f}",
-                    ".control", osdi_control(), "set wr_singlescale", "set wr_vecnames",
+                    ".control", osdi_control(), *control, "set wr_singlescale", "set wr_vecnames",
                     "save " + " ".join(waves), f"tran {step} {stop:.6e} 0 {tmax}",
                     f"wrdata {name}.dat " + " ".join(waves), ".endc", ".end"]
     run_ngspice("\n".join(deck) + "\n", name, corner.folder)

@@ -102,3 +102,22 @@ def percent_error(measured, target):
     if target == 0 or math.isnan(measured):
         raise MeasureError("no error can be taken against a zero target or a missing value")
     return 100.0 * (measured / target - 1.0)
+
+
+def steps(values):
+    """Differences between consecutive values, in order."""
+    if len(values) < 2:
+        raise MeasureError("a step needs at least two values")
+    if any(math.isnan(value) for value in values):
+        raise MeasureError("a value is missing")
+    return [b - a for a, b in zip(values, values[1:])]
+
+
+def median(values):
+    if not values:
+        raise MeasureError("no values for a median")
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    if len(ordered) % 2:
+        return ordered[middle]
+    return 0.5 * (ordered[middle - 1] + ordered[middle])

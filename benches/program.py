@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Program bench: the whole circuit with the sequencer programs from 90% of the
 target to DONE, after which the program pin is removed and IOUT measured."""
-import csv
 import os
 import sys
 
@@ -15,23 +14,6 @@ CODE = 16
 T_VERIFY = 16                 # cycles at 100 nA
 MAX_PULSES = 120              # simulated window; a run that needs more reports done = 0
 CYCLES_PER_PULSE = 16 + T_VERIFY + 6
-
-
-def width_table_entry(corner, decade=TARGET):
-    path = os.path.join(fgbench.ROOT, "tables", "t_inject.csv")
-    try:
-        with open(path) as handle:
-            rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
-    except OSError as error:
-        raise fgbench.BenchError(f"width table unreadable: {error}")
-    for row in rows:
-        if (abs(float(row["vpp"]) - corner.vpp) < 1e-6 and abs(float(row["temp"]) - corner.temp) < 1e-6
-                and abs(float(row["target"]) - decade) / decade < 1e-6):
-            cycles = int(row["cycles"])
-            if not 1 <= cycles <= 255:
-                raise fgbench.BenchError(f"width table entry {cycles} out of range")
-            return cycles
-    raise fgbench.BenchError(f"width table has no entry for VPP {corner.vpp} V, {corner.temp} C, {decade:g} A")
 
 
 def bits(prefix, value, count, vddl_node="vddl"):
@@ -84,7 +66,7 @@ def dut_lines():
     return ["* DEVICE UNDER TEST", seq, fgbench.top_instance("dac")]
 
 
-WAVES = ["v(xtop.fg)", "v(xtop.vwp)", "v(xtop.cg)", "v(vpp)", "v(p_id)", "v(cmp_clk)", "v(done)", "v(fail)",
+WAVES = ["v(xtop.fg)", "v(xtop.vwp)", "v(xtop.cg)", "v(vpp)", "v(vpp_src)", "v(p_id)", "v(cmp_clk)", "v(done)", "v(fail)",
          "i(VIOUT)", "i(VDDA)"] + [f"v(cnt{i})" for i in range(8)]
 
 
@@ -120,6 +102,7 @@ def analyse(corner, data, volts, amps, t_inject):
     fgbench.check_operating_point(t, data["v(xtop.vwp)"], corner.vdd)
     fgbench.check_within_rails(t, {name: data[name] for name in ("v(xtop.fg)", "v(xtop.cg)", "v(xtop.vwp)")},
                                -0.7, max(corner.vpp, corner.vdd) + 0.7)
+    fgbench.check_supply(t, data["v(vpp)"], data["v(vpp_src)"], "VPP")
     half = corner.vddl / 2
     iout = [-value for value in data["i(VIOUT)"]]
     start_current = measure.mean_between(t, iout, 5e-6, 8.5e-6)
@@ -152,10 +135,12 @@ def analyse(corner, data, volts, amps, t_inject):
     final = measure.mean_between(t, iout, t_done + 32e-6, t_done + 38e-6)
     figures["iout_na"] = 1e9 * final
     figures["error_pct"] = measure.percent_error(final, TARGET)
+    figures["vpp_removal_pct"] = 100 * abs(final / (1e-9 * figures["iout_vpp_on_na"]) - 1)
     if len(strobes) < 2:
         raise fgbench.BenchError("fewer than two verify strobes before DONE")
-    fg_before = measure.value_at(t, data["v(xtop.fg)"], strobes[-2])
-    fg_after = measure.value_at(t, data["v(xtop.fg)"], strobes[-1])
+    fg_at_strobes = [measure.value_at(t, data["v(xtop.fg)"], strobe) for strobe in strobes]
+    fgbench.check_step_spread(measure.steps(fg_at_strobes))
+    fg_before, fg_after = fg_at_strobes[-2:]
     step = fgbench.current_at_gate(volts, amps, fg_after) - fgbench.current_at_gate(volts, amps, fg_before)
     figures["last_step_pct"] = 100 * step / TARGET
     figures["fg_shift_mv"] = 1000 * (measure.value_at(t, data["v(xtop.fg)"], t[-1]) - fg_after)
@@ -168,7 +153,7 @@ def analyse(corner, data, volts, amps, t_inject):
 def main():
     try:
         corner = fgbench.Corner()
-        t_inject = width_table_entry(corner)
+        t_inject = fgbench.width_table_row(corner)["cycles"]
         volts, amps = fgbench.read_curve(corner)
         wanted = START_FRACTION * TARGET
         fg_start, _ = fgbench.calibrate_gate(corner, wanted, fgbench.gate_for_current(volts, amps, wanted),
@@ -178,7 +163,7 @@ def main():
         data = measure.load_wrdata(os.path.join(corner.folder, "program.dat"), WAVES)
         figures = analyse(corner, data, volts, amps, t_inject)
         figures.update(fgbench.values(log, ["cosim_time_reversals", "singular_matrix_retries",
-                                              "operating_point_retries"]))
+                                              "operating_point_retries", "cpu_s"]))
     except (fgbench.BenchError, measure.MeasureError) as error:
         fgbench.fail(str(error))
     for name, value in figures.items():

@@ -1,4 +1,4 @@
-.subckt bias_gen IBIAS IB_OTA IB_MIR IB_CMP IB_DAC IREF2 VDDA VSS
+.subckt bias_gen IBIAS IB_OTA IB_MIR IB_CMP IB_DAC IREF2 IREF2_EN VDDA VSS
 
 * REFERENCE DIODE
 * the bench's reference pulls IBIAS (1 uA) out of this diode; long L for matching
@@ -19,7 +19,13 @@ XPC2 NCAS IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 p
 XNCD NCAS NCAS NSTK VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNSD NSTK NSTK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNC2 IREF2 NCAS NSNK VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNR2 NSNK NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR2 NSNK NREF NEN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* IREF2 ENABLE
+* The sink runs only while the well is on VPP. Otherwise its 1 uA would flow
+* through the VDDA well switch in verify and mission, whose on-resistance
+* follows VHI, so IOUT would move when VPP is removed.
+XNEN NEN IREF2_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate at VHI, drop under 10 mV
 
 * DAC CASCODE SINK
 * about 100 nA out of the DAC's bias diode, a tenth of the reference diode

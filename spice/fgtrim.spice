@@ -16,7 +16,7 @@ XSW VPP VDDA VHI VSS VWP DI DB NS DR RDC CG CGO
 * PROGRAM BIAS SERVO
 XPB VWP NS VREF VSS prog_bias
 XOTA VREF NS CGO BDB_H BD_H IB_OTA VPP VHI VSS ota
-XBG IBIAS IB_OTA IB_MIR IB_CMP IB_DAC VREF VDDA VSS bias_gen
+XBG IBIAS IB_OTA IB_MIR IB_CMP IB_DAC VREF WP_H VDDA VSS bias_gen
 
 * READ PATH
 XRM RDC MIN SUM IOUT TEST_A TESTB_A IB_MIR VDDA VSS read_mirror

@@ -68,9 +68,19 @@ def test_operating_point_check():
 
 
 def test_width_table_lookup_and_missing_entry():
-    assert program.width_table_entry(fgbench.Corner(ENV)) >= 1
+    row = fgbench.width_table_row(fgbench.Corner(ENV))
+    assert row["cycles"] >= 1 and row["fg_uv_per_cycle"] > 0
     with pytest.raises(fgbench.BenchError):
-        program.width_table_entry(fgbench.Corner(dict(ENV, SIGNOFF_VPP="5.1")))
+        fgbench.width_table_row(fgbench.Corner(dict(ENV, SIGNOFF_VPP="5.1")))
+
+
+def test_width_table_garbled_row_fails(tmp_path, monkeypatch):
+    (tmp_path / "tables").mkdir()
+    (tmp_path / "tables" / "t_inject.csv").write_text("vpp,temp,target,cycles,fg_uv_per_cycle\n"
+                                                       "5.25,25,1e-07,ten,24.9\n")
+    monkeypatch.setattr(fgbench, "ROOT", str(tmp_path))
+    with pytest.raises(fgbench.BenchError):
+        fgbench.width_table_row(fgbench.Corner(ENV))
 
 
 def test_schedule_orders_program_phase():
@@ -120,3 +130,26 @@ def test_rails_check_passes_inside_and_names_the_excursion():
     for bad in ([2.2, -3.4], [2.2, 6.1]):
         with pytest.raises(fgbench.BenchError, match="v\\(fg\\)"):
             fgbench.check_within_rails([0, 1e-6], {"v(fg)": bad}, -0.7, 5.95)
+
+
+# RECORD CHECKS
+def test_supply_check_passes_within_50_mv_and_fails_past_it_either_way():
+    fgbench.check_supply([0, 1e-6, 2e-6], [5.25, 5.29, 5.21], [5.25, 5.25, 5.25], "VPP")
+    for bad in ([5.25, 5.40, 5.25], [5.25, 5.19, 5.25]):
+        with pytest.raises(fgbench.BenchError, match="VPP"):
+            fgbench.check_supply([0, 1e-6, 2e-6], bad, [5.25, 5.25, 5.25], "VPP")
+
+
+def test_supply_check_follows_a_moving_source():
+    fgbench.check_supply([0, 1e-6], [5.25, 0.02], [5.25, 0.0], "VPP")
+    with pytest.raises(fgbench.BenchError):
+        fgbench.check_supply([0, 1e-6], [5.25, 5.25], [5.25, 0.0], "VPP")
+
+
+def test_step_spread_passes_even_steps_and_names_the_outlier():
+    fgbench.check_step_spread([-0.25e-3, -0.26e-3, -0.24e-3, -0.7e-3])
+    for steps in ([-0.25e-3, -0.8e-3, -0.25e-3, -0.26e-3], [-0.8e-3, -0.25e-3, -0.25e-3, -0.26e-3]):
+        with pytest.raises(fgbench.BenchError, match="pulse"):
+            fgbench.check_step_spread(steps)
+    with pytest.raises(fgbench.BenchError, match="pulse 3"):
+        fgbench.check_step_spread([-0.25e-3, -0.25e-3, 2.0e-3, -0.25e-3])

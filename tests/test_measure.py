@@ -80,3 +80,18 @@ def test_load_rejects_missing_garbled_and_short():
         measure.load_wrdata(write("time v(a)\n0 1\n1e-6\n2e-6 3\n"), ["a"])
     with pytest.raises(measure.MeasureError):
         measure.load_wrdata(write("time v(a) v(b)\n0 1 2\n1e-6 1 2\n2e-6 3 4\n"), ["a"])
+
+
+def test_steps_in_order_and_missing_input_fails():
+    assert measure.steps([1.0, 0.75, 0.5, 0.5]) == pytest.approx([-0.25, -0.25, 0.0])
+    assert measure.steps([0.5, 1.0]) == pytest.approx([0.5])
+    for bad in ([1.0], [], [1.0, float("nan")]):
+        with pytest.raises(measure.MeasureError):
+            measure.steps(bad)
+
+
+def test_median_odd_even_and_empty():
+    assert measure.median([3.0, 1.0, 2.0]) == 2.0
+    assert measure.median([4.0, 1.0, 3.0, 2.0]) == 2.5
+    with pytest.raises(measure.MeasureError):
+        measure.median([])
