@@ -2,67 +2,21 @@
 
 * CASCODE BIAS
 * IB (100 nA) is sunk out of the pin
-XGB IB IB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leaves about 0.5 V across each unit stack at 100 nA
+XGB IB IB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leaves about 0.5 V across each stack
 
 * REFERENCE DIODE
 * IREF (100 nA at code 16) is pulled out of the pin, which is also the gate line
-XR0 IREF IREF IB VDDA target_dac_unit
-XR1 IREF IREF IB VDDA target_dac_unit
-XR2 IREF IREF IB VDDA target_dac_unit
-XR3 IREF IREF IB VDDA target_dac_unit
-XR4 IREF IREF IB VDDA target_dac_unit
-XR5 IREF IREF IB VDDA target_dac_unit
-XR6 IREF IREF IB VDDA target_dac_unit
-XR7 IREF IREF IB VDDA target_dac_unit
-XR8 IREF IREF IB VDDA target_dac_unit
-XR9 IREF IREF IB VDDA target_dac_unit
-XR10 IREF IREF IB VDDA target_dac_unit
-XR11 IREF IREF IB VDDA target_dac_unit
-XR12 IREF IREF IB VDDA target_dac_unit
-XR13 IREF IREF IB VDDA target_dac_unit
-XR14 IREF IREF IB VDDA target_dac_unit
-XR15 IREF IREF IB VDDA target_dac_unit
+XREF IREF IREF IB VDDA target_dac_stack w=6.72 nf=16 $ equal to bit 4, so code 16 matches by construction
 
-* BIT 0
-XB0U0 D0 IREF IB VDDA target_dac_unit
-
-* BIT 1
-XB1U0 D1 IREF IB VDDA target_dac_unit
-XB1U1 D1 IREF IB VDDA target_dac_unit
-
-* BIT 2
-XB2U0 D2 IREF IB VDDA target_dac_unit
-XB2U1 D2 IREF IB VDDA target_dac_unit
-XB2U2 D2 IREF IB VDDA target_dac_unit
-XB2U3 D2 IREF IB VDDA target_dac_unit
-
-* BIT 3
-XB3U0 D3 IREF IB VDDA target_dac_unit
-XB3U1 D3 IREF IB VDDA target_dac_unit
-XB3U2 D3 IREF IB VDDA target_dac_unit
-XB3U3 D3 IREF IB VDDA target_dac_unit
-XB3U4 D3 IREF IB VDDA target_dac_unit
-XB3U5 D3 IREF IB VDDA target_dac_unit
-XB3U6 D3 IREF IB VDDA target_dac_unit
-XB3U7 D3 IREF IB VDDA target_dac_unit
-
-* BIT 4
-XB4U0 D4 IREF IB VDDA target_dac_unit
-XB4U1 D4 IREF IB VDDA target_dac_unit
-XB4U2 D4 IREF IB VDDA target_dac_unit
-XB4U3 D4 IREF IB VDDA target_dac_unit
-XB4U4 D4 IREF IB VDDA target_dac_unit
-XB4U5 D4 IREF IB VDDA target_dac_unit
-XB4U6 D4 IREF IB VDDA target_dac_unit
-XB4U7 D4 IREF IB VDDA target_dac_unit
-XB4U8 D4 IREF IB VDDA target_dac_unit
-XB4U9 D4 IREF IB VDDA target_dac_unit
-XB4U10 D4 IREF IB VDDA target_dac_unit
-XB4U11 D4 IREF IB VDDA target_dac_unit
-XB4U12 D4 IREF IB VDDA target_dac_unit
-XB4U13 D4 IREF IB VDDA target_dac_unit
-XB4U14 D4 IREF IB VDDA target_dac_unit
-XB4U15 D4 IREF IB VDDA target_dac_unit
+* BIT STACKS
+* Bit k is one stack of 2^k fingers of the bit-0 width, so every finger falls
+* in the model bin of bit 0. Mismatch scales with gate area as it did with
+* repeated units.
+XB0 D0 IREF IB VDDA target_dac_stack w=0.42 nf=1 $ 6.25 nA, narrowest finger
+XB1 D1 IREF IB VDDA target_dac_stack w=0.84 nf=2
+XB2 D2 IREF IB VDDA target_dac_stack w=1.68 nf=4
+XB3 D3 IREF IB VDDA target_dac_stack w=3.36 nf=8
+XB4 D4 IREF IB VDDA target_dac_stack w=6.72 nf=16
 
 * BIT STEERING
 * nFETs pass both SUM (about 1.1 V) and MIN, and L=1 keeps the off leakage
@@ -82,6 +36,18 @@ XS4D VSS B4B D4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd
 XPO OUT PARKB DOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPM MIN PARK DOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* START-UP ASSIST
+* The gate line couples up with VDDA at power-up and the reference alone
+* would slew it down for over 100 us. XSEN copies the line's current, and
+* while its mirrored copy stays below XPUL's copy of IB, KICK is high and
+* XPD pulls the line down. Near the operating point the mirror wins by
+* about two to one and holds KICK at VSS.
+XSEN DETECT IREF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a tenth of the L of a stack, so 0.62 IREF
+XDIO DETECT DETECT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMIR KICK DETECT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=4 ad=0.365 as=0.365 pd=3.26 ps=3.26 $ three times XDIO
+XPUL KICK IB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equal to XGB
+XPD IREF KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off leakage about 10 pA at 85 C
+
 * WIRE LOADS
 CWIRE_IREF IREF VSS 20f
 CWIRE_IB IB VSS 5f
@@ -91,25 +57,26 @@ CWIRE_D2 D2 VSS 6f
 CWIRE_D3 D3 VSS 8f
 CWIRE_D4 D4 VSS 10f
 CWIRE_DOUT DOUT VSS 5f
+CWIRE_DETECT DETECT VSS 2f
+CWIRE_KICK KICK VSS 2f
 .ends target_dac
 
-.subckt target_dac_unit D G GC VDDA
+.subckt target_dac_stack D G GC VDDA w=0.42 nf=1
 
 * CURRENT SOURCE STACK
-* Ten 0.42/20 devices in series act as one 0.42/200 device, ten times the
-* longest L that the models bin. That gives gm/I about 4/V at 6.25 nA and
-* enough gate area for the code 16 match.
-XM1 N1 G VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM2 N2 G N1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM3 N3 G N2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM4 N4 G N3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM5 N5 G N4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM6 N6 G N5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM7 N7 G N6 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM8 N8 G N7 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM9 N9 G N8 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM10 S G N9 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Ten devices of L=20 in series act as one of L=200, ten times the longest L
+* that the models bin, for gm/I near 4/V at the bit-0 current density.
+XM1 N1 G VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w={w} l=20 nf={nf} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XM2 N2 G N1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w={w} l=20 nf={nf} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XM3 N3 G N2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w={w} l=20 nf={nf} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XM4 N4 G N3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w={w} l=20 nf={nf} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XM5 N5 G N4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w={w} l=20 nf={nf} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XM6 N6 G N5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w={w} l=20 nf={nf} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XM7 N7 G N6 VDDA sky130_fd_pr__pfet_g5v0d10v5 w={w} l=20 nf={nf} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XM8 N8 G N7 VDDA sky130_fd_pr__pfet_g5v0d10v5 w={w} l=20 nf={nf} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XM9 N9 G N8 VDDA sky130_fd_pr__pfet_g5v0d10v5 w={w} l=20 nf={nf} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XM10 S G N9 VDDA sky130_fd_pr__pfet_g5v0d10v5 w={w} l=20 nf={nf} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 
 * CASCODE
-XMC D GC S VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends target_dac_unit
+XMC D GC S VDDA sky130_fd_pr__pfet_g5v0d10v5 w={w} l=1 nf={nf} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58} $ scaled with its stack, so every stack sees the same Vsd
+.ends target_dac_stack
