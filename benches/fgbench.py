@@ -351,13 +351,13 @@ def run_transient(corner, name, lines, fg, waves, stop, step="20n", tmax="200n",
     return data
 
 
-def calibrate_gate(corner, target, guess, volts, amps, iref="100n", rounds=2):
+def calibrate_gate(corner, target, guess, volts, amps, iref="100n", rounds=2, extra=()):
     """Moves the FG start so that IOUT, through the read mirror in mission mode,
     equals target. Each round is a short transient and a step along the read
     curve's slope. Returns the FG voltage and the last IOUT measured."""
     gate = guess
     for round_index in range(rounds + 1):
-        lines = deck_head(corner, "read current calibration")
+        lines = deck_head(corner, "read current calibration", extra)
         lines += supplies(iref=iref) + Schedule().sources() + code_ties(16)
         data = run_transient(corner, "calibration", lines, gate, ["i(VIOUT)"], 40e-6,
                              step="50n", tmax="500n", fg_digits=7)

@@ -31,14 +31,31 @@ def solver_options():
         raise fgbench.BenchError(f"no solver options in {path}: {error}")
 
 
+# The same typical-process model files and simulator settings as the sign-off
+# command's tt corner, with the table point's VPP and temperature.
+MODELS = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+          "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+          "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+          "continuous/models_resistors.spice", "continuous/models_capacitors.spice", "corners/tt.spice",
+          "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
+          "rescap/res_typical__cap_typical__lin.spice"]
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
 def typical_corner(folder, vpp, temp, options):
     os.makedirs(folder, exist_ok=True)
+    combined = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
     header = os.path.join(folder, "header.spice")
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     with open(header, "w") as handle:
-        handle.write(f"* typical process, {vpp} V, {temp} C\n"
-                     f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                     f".option {options}\n.temp {temp}\n.param vdd={VDDA}\n.param vpp={vpp}\n.param vddl={VDDL}\n")
+        handle.write(f"* typical process, {vpp} V, {temp} C\n")
+        handle.write(".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
+                     ".param process_mc_factor=1\n.param mismatch_factor=1\n")
+        for name in MODELS:
+            handle.write(f".include {os.path.join(combined, name)}\n")
+        handle.write(f".option seed=1 {options}\n.temp {temp}\n.param vdd={VDDA}\n.param vpp={vpp}\n"
+                     f".param vddl={VDDL}\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(SPICEINIT) + "\n")
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
         for cell in fgbench.CELLS:
