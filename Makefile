@@ -3,9 +3,9 @@ SHELL := bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all program test unit smoke signoff width-table clean
+.PHONY: all layout layout-plots program test unit smoke signoff width-table clean
 
-all: build/hci.osdi build/fgtrim_seq.vvp
+all: build/hci.osdi build/fgtrim_seq.vvp layout
 
 build/hci.osdi: models/hci.va
 	@mkdir -p build
@@ -14,6 +14,20 @@ build/hci.osdi: models/hci.va
 build/fgtrim_seq.vvp: rtl/fgtrim_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+# drawn blocks, written as build/layout/CELL.gds
+DRAWN := fg_cell
+
+layout:
+	@mkdir -p build/layout
+	CELLS="$(DRAWN)" magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/draw.tcl > build/layout/draw.log 2>&1 || (tail -20 build/layout/draw.log; exit 1)
+	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
+
+# the committed pictures in doc/layout come from here
+layout-plots: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/layout/$$cell.png; done
 
 # MAIN JOB
 # programs the cell at the typical corner and prints pulses, DONE and IOUT

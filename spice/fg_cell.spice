@@ -13,8 +13,4 @@ XMREAD DR FG SR VWP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 * control gate: FG is the top plate, about 340 fF for k near 0.9
 XCCG FG CG sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
 
-* estimated wire loads: FG route over the VWP well, little to VSS
-CWIRE_FG_WELL FG VWP 1.5f
-CWIRE_FG_VSS FG VSS 0.3f
-CWIRE_CG CG VSS 4f
 .ends fg_cell
