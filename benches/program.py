@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Program bench: the whole circuit with the sequencer programs from 90% of the
-target to DONE, after which the program pin is removed and IOUT measured."""
+target to DONE, after which the program pin is removed and IOUT measured.
+
+usage: program.py [CODE]   (target code, 16 by default, for IREF times CODE/16)"""
 import os
 import sys
 
@@ -8,9 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fgbench  # noqa: E402
 import measure  # noqa: E402
 
-TARGET = 100e-9
+IREF = 100e-9
 START_FRACTION = 0.90
-CODE = 16
 T_VERIFY = 16                 # cycles at 100 nA
 MAX_PULSES = 120              # simulated window; a run that needs more reports done = 0
 CYCLES_PER_PULSE = 16 + T_VERIFY + 6
@@ -70,11 +71,11 @@ WAVES = ["v(xtop.fg)", "v(xtop.vwp)", "v(xtop.cg)", "v(vpp)", "v(vpp_src)", "v(p
          "i(VIOUT)", "i(VDDA)"] + [f"v(cnt{i})" for i in range(8)]
 
 
-def program_deck(corner, fg_start, t_inject):
+def program_deck(corner, code, fg_start, t_inject):
     t_cap = 20e-6 + MAX_PULSES * (CYCLES_PER_PULSE + t_inject) * 1e-6
     lines = fgbench.deck_head(corner, "program bench", [f".include {fgbench.ROOT}/benches/seq_cosim.spice",
                                                         '.param seq_vvp="fgtrim_seq.vvp"'])
-    lines += tester_lines(corner, CODE, t_inject, T_VERIFY) + dut_lines()
+    lines += tester_lines(corner, code, t_inject, T_VERIFY) + dut_lines()
     lines += [f".ic v(xtop.fg)={fg_start:.6f}",
               ".control",
               fgbench.osdi_control(),
@@ -97,7 +98,7 @@ def program_deck(corner, fg_start, t_inject):
     return "\n".join(lines) + "\n"
 
 
-def analyse(corner, data, volts, amps, t_inject):
+def analyse(corner, target, data, volts, amps, t_inject):
     t = data["time"]
     fgbench.check_operating_point(t, data["v(xtop.vwp)"], corner.vdd)
     fgbench.check_within_rails(t, {name: data[name] for name in ("v(xtop.fg)", "v(xtop.cg)", "v(xtop.vwp)")},
@@ -111,7 +112,7 @@ def analyse(corner, data, volts, amps, t_inject):
     inject_edges = measure.crossings(t, data["v(p_id)"], half, "rise")
     inject_ends = measure.crossings(t, data["v(p_id)"], half, "fall")
     strobes = measure.crossings(t, data["v(cmp_clk)"], half, "rise")
-    figures = {"start_pct": measure.percent_error(start_current, TARGET),
+    figures = {"start_pct": measure.percent_error(start_current, target),
                "t_inject_cycles": t_inject}
     count = measure.word([series[-1] for series in (data[f"v(cnt{i})"] for i in range(8))], half)
     figures["pulses"] = count
@@ -134,7 +135,7 @@ def analyse(corner, data, volts, amps, t_inject):
     figures["iout_vpp_on_na"] = 1e9 * measure.mean_between(t, iout, t_done + 6e-6, t_done + 10e-6)
     final = measure.mean_between(t, iout, t_done + 32e-6, t_done + 38e-6)
     figures["iout_na"] = 1e9 * final
-    figures["error_pct"] = measure.percent_error(final, TARGET)
+    figures["error_pct"] = measure.percent_error(final, target)
     figures["vpp_removal_pct"] = 100 * abs(final / (1e-9 * figures["iout_vpp_on_na"]) - 1)
     if len(strobes) < 2:
         raise fgbench.BenchError("fewer than two verify strobes before DONE")
@@ -142,7 +143,7 @@ def analyse(corner, data, volts, amps, t_inject):
     fgbench.check_step_spread(measure.steps(fg_at_strobes))
     fg_before, fg_after = fg_at_strobes[-2:]
     step = fgbench.current_at_gate(volts, amps, fg_after) - fgbench.current_at_gate(volts, amps, fg_before)
-    figures["last_step_pct"] = 100 * step / TARGET
+    figures["last_step_pct"] = 100 * step / target
     figures["fg_shift_mv"] = 1000 * (measure.value_at(t, data["v(xtop.fg)"], t[-1]) - fg_after)
     if count != len(inject_edges):
         raise fgbench.BenchError(f"count {count} disagrees with {len(inject_edges)} injection pulses")
@@ -152,16 +153,23 @@ def analyse(corner, data, volts, amps, t_inject):
 
 def main():
     try:
+        code = int(sys.argv[1]) if len(sys.argv) > 1 else 16
+    except ValueError:
+        fgbench.fail(__doc__)
+    if not 1 <= code <= 31:
+        fgbench.fail(f"code {code} is outside 1 to 31")
+    target = IREF * code / 16
+    try:
         corner = fgbench.Corner()
         t_inject = fgbench.width_table_row(corner)["cycles"]
         volts, amps = fgbench.read_curve(corner)
-        wanted = START_FRACTION * TARGET
+        wanted = START_FRACTION * target
         fg_start, _ = fgbench.calibrate_gate(corner, wanted, fgbench.gate_for_current(volts, amps, wanted),
                                              volts, amps)
         fgbench.link_sequencer(corner.folder)
-        log = fgbench.run_ngspice(program_deck(corner, fg_start, t_inject), "program", corner.folder)
+        log = fgbench.run_ngspice(program_deck(corner, code, fg_start, t_inject), "program", corner.folder)
         data = measure.load_wrdata(os.path.join(corner.folder, "program.dat"), WAVES)
-        figures = analyse(corner, data, volts, amps, t_inject)
+        figures = analyse(corner, target, data, volts, amps, t_inject)
         figures.update(fgbench.values(log, ["cosim_time_reversals", "singular_matrix_retries",
                                               "operating_point_retries", "cpu_s"]))
     except (fgbench.BenchError, measure.MeasureError) as error:
