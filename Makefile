@@ -17,7 +17,7 @@ build/fgtrim_seq.vvp: rtl/fgtrim_seq.sv
 
 # LAYOUT
 # drawn blocks, written as build/layout/CELL.gds
-DRAWN := fg_cell
+DRAWN := fg_cell read_mirror fg_switches
 
 layout:
 	@mkdir -p build/layout
@@ -27,7 +27,7 @@ layout:
 
 # the committed pictures in doc/layout come from here
 layout-plots: layout
-	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/layout/$$cell.png; done
+	for cell in $(DRAWN); do $(PYTHON) layout/plot.py build/layout/$$cell.gds doc/layout/$$cell.png; done
 
 # MAIN JOB
 # programs the cell at the typical corner and prints pulses, DONE and IOUT

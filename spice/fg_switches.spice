@@ -62,20 +62,4 @@ XSRD2 DR GRD2 RDC VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.12
 XSCG1 CG GCG1 CGO VHI sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSCG2 CG GCG2 VDDA VHI sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-CWIRE_VWP VWP VSS 10f
-CWIRE_DI DI VSS 3f
-CWIRE_DB DB VSS 3f
-CWIRE_DR DR VSS 2f
-CWIRE_CGO CGO VSS 3f
-CWIRE_GWP1 GWP1 VSS 1f
-CWIRE_GWP2 GWP2 VSS 1f
-CWIRE_GID1 GID1 VSS 1f
-CWIRE_GID2 GID2 VSS 1f
-CWIRE_GBD1 GBD1 VSS 1f
-CWIRE_GBD2 GBD2 VSS 1f
-CWIRE_GRD1 GRD1 VSS 1f
-CWIRE_GRD2 GRD2 VSS 1f
-CWIRE_GCG1 GCG1 VSS 1f
-CWIRE_GCG2 GCG2 VSS 1f
 .ends fg_switches

@@ -34,9 +34,4 @@ XSS SUM TEST MOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 
 XSON IOUT TESTB MOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSOP IOUT TEST MOUT VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* WIRE LOADS
-CWIRE_RDC RDC VSS 3f
-CWIRE_MIN MIN VSS 5f
-CWIRE_MOUT MOUT VSS 3f
-CWIRE_VCP VCP VSS 2f
 .ends read_mirror
