@@ -3,7 +3,7 @@ SHELL := bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout-plots program test unit smoke signoff width-table clean
+.PHONY: all layout layout-plots program test unit smoke signoff width-table crossings clean
 
 all: build/hci.osdi build/fgtrim_seq.vvp layout
 
@@ -60,6 +60,31 @@ signoff: all
 # RECORDED SWEEPS
 width-table: all
 	$(PYTHON) benches/width_table.py
+
+# the sign-off corners crossed, every bench nominal; a missed row fails the target too
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := bias_loop prog_current boot verify_10n dac_match dac_start
+
+# The level-shifter deck sets its own temperature, VDDL and VH, so signoff runs it
+# at the -40 C crossings only.
+crossings: all
+	@mkdir -p build/crossings
+	@set -o pipefail; status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 \
+	      | tee build/crossings/$$bench.$$corner.log || status=1; \
+	  done; \
+	done; \
+	for corner in ss_cold_high_supply ss_cold_rc_low; do \
+	  signoff sim sweeps/crossings.toml level_shifter --corner $$corner --samples 0 \
+	    | tee build/crossings/level_shifter.$$corner.log || status=1; \
+	done; \
+	for corner in ff_hot_low_supply ss_cold_high_supply; do \
+	  signoff sim sweeps/crossings.toml program --corner $$corner --samples 0 \
+	    | tee build/crossings/program.$$corner.log || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,54 @@
+# Crossing corners
+
+The sign-off corners pair slow process with cold, low supplies and high resistors and capacitors (ss_cold), and fast process with hot, high supplies and low resistors and capacitors (ff_hot). A block that depends on supply or on its passives in the other direction could pass both and still fail in between. We therefore ran each block's shortest testbench at four corners that break those pairs:
+
+| Corner | Process | Temperature | VDDA | VPP | VDDL | Resistors and capacitors |
+|---|---|---|---|---|---|---|
+| ss_cold_high_supply | ss | -40 C | 3.6 V | 5.5 V | 1.98 V | high |
+| ff_hot_low_supply | ff | 85 C | 3.0 V | 5.0 V | 1.62 V | low |
+| ss_cold_rc_low | ss | -40 C | 3.0 V | 5.0 V | 1.62 V | low |
+| ff_hot_rc_high | ff | 85 C | 3.6 V | 5.5 V | 1.98 V | high |
+
+The corners live in their own configuration of recorded sweeps, which includes the sign-off configuration and with it the locked limits, so every row of the specification is judged at these corners as well. `make crossings` runs every testbench below at every corner and fails if any run fails or any row is missed.
+
+## Results
+
+Each figure comes from one nominal run (no mismatch sample) of `signoff sim sweeps/crossings.toml BENCH --corner NAME --samples 0`, as `make crossings` runs it, on the tree of commit 9e9d862. Every figure is from the schematic, except fg_cell, which this configuration simulates from its extracted layout (C only). read_mirror and fg_switches were drawn after that commit, and their layouts are not in these figures.
+
+| Testbench | Figure | Row and limit | ss_cold_high_supply | ff_hot_low_supply | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|---|
+| bias_loop | phase margin | bias_loop_phase_margin, ≥ 60° | 97.0° | 86.8° | 89.0° | 91.5° |
+| bias_loop | DC loop gain | none | 74.4 dB | 66.0 dB | 74.0 dB | 69.0 dB |
+| prog_current | VPP plus VDDA current, mean over a program phase | programming_current, ≤ 60 uA (set at tt) | 17.1 uA | 17.2 uA | 15.5 uA | 18.7 uA |
+| prog_current | peak at a switch step | none | 538 uA | 398 uA | 503 uA | 423 uA |
+| boot | wrong first decisions, three supply orders, cell ±5% | boot_decision, 0 | 0 | 0 | 0 | 0 |
+| boot | DAC current at the strobe against settled | none | -0.03% | -0.07% | -0.12% | -0.06% |
+| boot | largest FG shift | none | 0.002 mV | 0.002 mV | 0.002 mV | 0.001 mV |
+| boot | VPP back-feed | none | 0.15 uA | 0.09 uA | 0.11 uA | 0.12 uA |
+| verify_10n | wrong decisions, ±2%, strobe at 50 us | verify_10n, 0 (set at ss_cold) | **1, missed** | **1, missed** | **1, missed** | **1, missed** |
+| dac_match | code 16 against the reference | none | +0.010% | -0.039% | +0.000% | -0.035% |
+| dac_match | code 1, code 8, code 31 | none | +3.4%, +0.23%, +0.38% | -3.7%, -0.28%, -0.32% | +3.4%, +0.22%, +0.37% | -3.7%, -0.28%, -0.31% |
+| dac_match | unit gm/I | none | 4.8 /V | 4.1 /V | 4.8 /V | 4.1 /V |
+| dac_match | start-up assist leakage | none | 2.1 pA | 10.1 pA | 1.5 pA | 11.2 pA |
+| dac_start | code 16 at 100 us against settled | none | -0.06% | -0.09% | -0.07% | -0.09% |
+| level shifter deck | rise and fall delay | none | 3.2 to 3.7 ns, 2.4 to 2.5 ns | not run | 3.0 to 3.4 ns, 2.4 to 2.5 ns | not run |
+| level shifter deck | output at power-up | none | 10 to 12 nV (verify state) | not run | 10 to 12 nV (verify state) | not run |
+| program | DONE from 90% of 100 nA | program_every_corner, DONE | 1 (45 pulses of 4 cycles) | 1 (20 pulses of 33 cycles) | not run | not run |
+| program | programmed error | programmed_error, ±3% | +0.19% | +0.37% | not run | not run |
+| program | last-pulse step | last_pulse_step, ≤ 0.5% (set at tt) | 0.24% | **0.53%, over** | not run | not run |
+| program | CG headroom | cg_headroom, ≥ 0 mV | 461 mV | 446 mV | not run | not run |
+| program | IOUT change when VPP is removed | vpp_removal, ≤ 0.1% | 0.016% | 0.025% | not run | not run |
+
+A row set at one corner (tt or ss_cold) binds nowhere else, so its limit is only a yardstick at these corners. The program runs took 597 s (ss_cold_high_supply) and 255 s (ff_hot_low_supply) of CPU time. Every other run took under a minute.
+
+The loop and DAC figures stay inside the spread of the sign-off corners. Run the same way from the same tree, bias_loop gives a phase margin of 90.2° (tt), 96.4° (ss_cold) and 87.2° (ff_hot), with a DC loop gain of 72.2, 76.0 and 65.2 dB, so the lowest gain is still at ff_hot. dac_match gives exactly the same figures at ss_cold as at ss_cold_rc_low, and at ff_hot as at ff_hot_rc_high, because the DAC has no passives that matter at DC. Its code errors (+3.4% and -3.7% at code 1) follow process, as the note "Single-finger DAC stacks missed code 1 by 44%" explains.
+
+## Misses
+
+- **Verify at 10 nA.** Every crossing gives one wrong decision: with the read current 2% above the target, the latch still decides "below". This is not caused by the crossings, because the same bench misses at ss_cold too. The start-up assist of the target DAC stays on at a 10 nA reference and adds about 33 nA to the DAC output at ss and -40 C. With the assist's pull-down disconnected in a scratch copy, the bench makes no wrong decision at any of the four crossings or at ss_cold. The cause and the conditions for a fix are in the note "DAC start-up assist stays on at a 10 nA target". The circuit is not changed yet, so `make crossings` fails on this row until it is.
+- **Last-pulse step at fast process.** At ff_hot_low_supply the last pulse steps the read current by 0.53% of the target, over the 0.5% that the specification sets at tt. The width table comes from typical-process runs, so fast process gives larger steps. The sign-off corner ff_hot, run the same way from the same tree, gives 0.57%, so this crossing is not the worst case. The programmed error at ff_hot_low_supply stays at +0.37%.
+
+## Not run
+
+- The level shifter deck sets its own temperature (-40 C), its own VDDL (1.62 V) and its own VH (5.0 and 5.5 V). The sign-off command refuses it at the 85 C crossings. At the two -40 C crossings it runs with the corner's process and models but the deck's supplies, so those figures repeat the ss, -40 C case with VH at 5.5 V and the lowest VDDL, which is the harder side of ss_cold_high_supply. A deck that takes {vddl} and {vpp} and leaves the temperature to signoff would cover all four corners.
+- The whole program run was made at ss_cold_high_supply and ff_hot_low_supply only, and no testbench was run with mismatch samples.
