@@ -158,10 +158,12 @@ proc finish {cell} {
 # FG_CELL
 # The MIM sits lowest, with the read FET and the injector above it and the bias FET
 # across the well gap to their right. Every gate contact bar faces down onto one
-# short FG wire, and sources and drains leave upwards. The extractor charges each
-# micron of FG wire with some capacitance to the substrate even over a well, so the
-# FG is kept short rather than given wider wells. An li plate on VWP shields it
-# where it crosses the gap.
+# short FG wire, and sources and drains leave upwards. Magic gives every FG edge
+# that has no other shape on its own layer within 8 um a fringe capacitance to the
+# substrate, whatever lies beneath. Each FG edge therefore faces a CG or VWP shape
+# on its own layer: a CG ring on metal 4 around the top-plate strip, CG cages on
+# metal 3 and metal 2 around the via stack, and VWP bars under and above the metal
+# 1 wire, inside each FET between its source and drain strips.
 
 proc fg_cell {} {
     load fg_cell -force
@@ -173,7 +175,6 @@ proc fg_cell {} {
     set top 19.0
 
     # devices
-    # A narrow top-plate contact keeps metal 4 above the MIM small.
     device sky130_fd_pr__cap_mim_m3_1 XCCG -3.5 0 w 12.9 l 12.9 ccov 5
     device sky130_fd_pr__pfet_g5v0d10v5 XMREAD 3.835 $base w 1 l 4 topc 0 botc 1
     device sky130_fd_pr__pfet_g5v0d10v5 XMINJ 10.065 $base w 0.42 l 0.5 topc 0 botc 1
@@ -194,6 +195,45 @@ proc fg_cell {} {
     pin FG m1 4.2 $bar [expr {$bias_x + 3.4}] [expr {$bar + 0.23}]
     rect li 12.2 [expr {$bar - 3.0}] [expr {$bias_x - 0.255}] [expr {$bar + 1.23}]
 
+    # CG ring on metal 4, joined to the bottom-plate contact strip
+    rect m4 2.1 -0.31 11.24 0.09
+    rect m4 2.1 -0.31 2.5 15.7
+    rect m4 3.8 -0.31 4.2 15.7
+    rect m4 2.1 15.3 4.2 15.7
+
+    # CG cages around the via stack
+    rect m3 2.0 13.2 2.5 15.7
+    rect m3 4.5 13.2 5.0 15.7
+    rect m3 2.0 15.3 5.0 15.7
+    rect m2 2.0 13.85 2.55 15.7
+    rect m2 5.0 13.85 5.4 15.7
+    rect m2 2.0 13.85 5.4 14.15
+    rect m2 2.0 15.3 5.4 15.7
+    via2 2.11 14.0
+
+    # VWP bar under the FG wire, on the read FET's ring
+    rect m1 2.0 13.85 [expr {$bias_x + 3.8}] 14.3
+    mcon 6.25 [expr {$base - 0.085}] 7.05 [expr {$base + 0.085}]
+
+    # VWP bars above the FG wire
+    set low [expr {$bar + 0.37}]
+    set high [expr {$bar + 0.67}]
+    rect m1 4.76 $low 8.54 $high
+    rect m1 9.05 $low 10.48 $high
+    mcon 9.38 15.015 9.55 15.185
+    rect m1 10.99 $low 11.27 [expr {$base + 2.24}]
+    rect mcon 11.045 [expr {$base + 2.005}] 11.215 [expr {$base + 2.175}]
+    rect m1 11.78 $low [expr {$bias_x + 0.415}] $high
+    mcon 13.0 15.015 13.17 15.185
+    rect m1 [expr {$bias_x + 0.925}] $low [expr {$bias_x + 4.705}] $high
+
+    # bridge over the bias source strip
+    rect m1 [expr {$bias_x - 0.005}] $low [expr {$bias_x + 0.415}] [expr {$bar + 0.77}]
+    rect m1 [expr {$bias_x + 0.925}] $low [expr {$bias_x + 1.355}] [expr {$bar + 0.77}]
+    rect m2 [expr {$bias_x - 0.005}] [expr {$bar + 0.365}] [expr {$bias_x + 1.355}] [expr {$bar + 0.735}]
+    via1 [expr {$bias_x + 0.055}] [expr {$bar + 0.42}]
+    via1 [expr {$bias_x + 1.005}] [expr {$bar + 0.42}]
+
     # sources and drains
     pin SR m1 4.39 [expr {$base + 1.9}] 4.62 $top
     pin DR m1 8.68 [expr {$base + 1.9}] 8.91 $top
@@ -205,7 +245,7 @@ proc fg_cell {} {
     # well and substrate ties
     set ring [expr {$base + 2.67}]
     mcon 6.25 [expr {$ring - 0.085}] 7.05 [expr {$ring + 0.085}]
-    pin VWP m1 6.5 [expr {$ring - 0.1}] 6.8 $top
+    pin VWP m1 6.5 $low 6.8 $top
     set ring [expr {$base + 3.67}]
     mcon [expr {$bias_x + 2.4}] [expr {$ring - 0.085}] [expr {$bias_x + 3.2}] [expr {$ring + 0.085}]
     pin NS m1 [expr {$bias_x + 2.65}] [expr {$ring - 0.1}] [expr {$bias_x + 2.95}] $top
