@@ -39,13 +39,14 @@ XPM MIN PARK DOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 
 * START-UP ASSIST
 * The gate line couples up with VDDA at power-up and the reference alone
 * would slew it down for over 100 us. XSEN copies the line's current, and
-* while its mirrored copy stays below XPUL's copy of IB, KICK is high and
-* XPD pulls the line down. Near the operating point the mirror wins by
-* about two to one and holds KICK at VSS.
+* while six times its copy stays below XPUL's current (a tenth of IB, about
+* 10 nA), KICK is high and XPD pulls the line down. The assist lets go near
+* 3% of the 100 nA operating point, so at a 10 nA reference the mirror still
+* wins by about three to one and holds KICK at VSS.
 XSEN DETECT IREF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a tenth of the L of a stack, so 0.62 IREF
 XDIO DETECT DETECT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMIR KICK DETECT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=4 ad=0.365 as=0.365 pd=3.26 ps=3.26 $ three times XDIO
-XPUL KICK IB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equal to XGB
+XMIR KICK DETECT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.52 l=4 ad=0.731 as=0.731 pd=5.58 ps=5.58 $ six times XDIO
+XPUL KICK IB VDDA target_dac_pull $ ten in series, a tenth of XGB
 XPD IREF KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off leakage about 10 pA at 85 C
 
 * WIRE LOADS
@@ -80,3 +81,18 @@ XM10 S G N9 VDDA sky130_fd_pr__pfet_g5v0d10v5 w={w} l=20 nf={nf} ad={0.29*w} as=
 * CASCODE
 XMC D GC S VDDA sky130_fd_pr__pfet_g5v0d10v5 w={w} l=1 nf={nf} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58} $ scaled with its stack, so every stack sees the same Vsd
 .ends target_dac_stack
+
+.subckt target_dac_pull D G VDDA
+
+* TEN IN SERIES
+XM1 N1 G VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM2 N2 G N1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM3 N3 G N2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM4 N4 G N3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM5 N5 G N4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM6 N6 G N5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM7 N7 G N6 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM8 N8 G N7 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM9 N9 G N8 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM10 D G N9 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends target_dac_pull

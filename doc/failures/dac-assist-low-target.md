@@ -6,4 +6,6 @@ Cause: the start-up assist of the target DAC compares a copy of the gate-line cu
 
 We checked that the assist alone is at fault. With its pull-down disconnected in a scratch copy, the verify bench at 10 nA makes no wrong decision at ss_cold or at any of the four crossing corners (schematic, fg_cell extracted).
 
-Fix: not made. Scaling the mirror so that the assist releases at 1 nA would leave the gate line to slew from about 1% of its current on IREF alone, which is the slow start the assist was added to avoid. A fix has to release the assist at a set fraction of IREF rather than of IB, or at a gate-line voltage, and then pass dac_start, boot and both verify benches.
+Fix: the assist now compares six times XSEN's copy with a tenth of IB, drawn by ten XGB-sized pFETs in series (about 10 nA), so it lets go near 3% of the 100 nA operating point instead of near 54%. On the schematic at ss_cold the matching deck now gives code 16 within 0.06% of a 10 nA reference with KICK at 7 mV, the start-up deck gives code 16 within +0.02% (tt), +0.045% (ss_cold) and -0.057% (ff_hot) of its settled value 100 us after VDDA settles, the verify bench at 10 nA makes no wrong decision at ss_cold, and boot makes none at the three sign-off corners. The static cost is the mirror's six copies, about 370 nA at a 100 nA reference.
+
+At a 1 nA reference the assist still stays on (code 16 gives 1.87 nA at ss_cold), so the stretch row at 1 nA misses and is listed. Releasing at a tenth of that level would take a hundred XGB-sized devices in series or a mirror of sixty, which costs several microamps at the 1 uA decade.
