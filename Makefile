@@ -3,7 +3,7 @@ SHELL := bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout-plots program test unit smoke signoff width-table crossings clean
+.PHONY: all layout layout-plots program test unit smoke signoff width-table crossings program-code31 program-ss-cold dac-start clean
 
 all: build/hci.osdi build/fgtrim_seq.vvp layout
 
@@ -85,6 +85,17 @@ crossings: all
 	    | tee build/crossings/program.$$corner.log || status=1; \
 	done; \
 	exit $$status
+
+# code 31 at the fast corner, where the CG comes nearest VPP
+program-code31: all
+	signoff sim sweeps/fgtrim_sweeps.toml program_code31 --corner ff_hot --samples 0
+
+# program transients at ss_cold, nominal and five samples, for the CPU time of the longest run
+program-ss-cold: all
+	signoff sim signoff/fgtrim.toml program --corner ss_cold --samples 5
+
+dac-start: all
+	signoff sim sweeps/fgtrim_sweeps.toml dac_start dac_match --corner tt,ss_cold,ff_hot --samples 0
 
 clean:
 	rm -rf build

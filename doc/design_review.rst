@@ -10,6 +10,9 @@ building the first circuit (the test_en pin, the comparator without a separate
 common-gate stage, the OTA switch wells on VHI, the bias generator, level
 shifters, gate drivers and DAC unit), by a reviewer who read only the
 requirements, the plan and the list of changes, and worked the cases by hand.
+Rows Q1 to Q7 come from a review of the first circuit, made by rerunning its
+sign-off on a clean clone and by short runs beside it. Rows P1 to P5 are finds
+made here while closing those rows and drawing the core.
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +172,97 @@ requirements, the plan and the list of changes, and worked the cases by hand.
      - Not a fault in simulation: the schematic flips in 3.5 ns at 5.0 V and 2.4 ns at
        5.5 V and comes up with OUT low.
      - tests/cases/level_shifter_ss_cold.sp.
+   * - Q1
+     - With injection off, one program phase moved the FG by 26.6 uV at reltol
+       1e-4 against a true step of 237 uV, so every step was about 25% high.
+     - blocker
+     - reltol 5e-6 for every transient in the sign-off configuration and for the
+       width table. At 1e-5 the drift at ff_hot was 6.7% of the fine step, at
+       5e-6 3.4%, at 3e-6 2.1%. Gear integration gave 9.8%.
+     - drift bench, row solver_drift (at most 5%): 2.12% (tt), 1.86% (ss_cold),
+       3.06% (ff_hot) on the extracted core.
+   * - Q2
+     - The program transient took 525 CPU s at tt and 19 to 55 minutes at
+       ss_cold, CI 63 minutes. The DAC was 517 of about 790 devices.
+     - blocker
+     - DAC of one fingered stack a bit (35 devices, then 45 with the assist's
+       pull-up), code-16 spread rechecked by the matching deck. ``set xtrtol`` was
+       not used, since it blew up a run before.
+     - program bench prints cpu_s. ss_cold nominal and five samples took 689 to
+       855 CPU s (extracted fg_cell, schematic switches and mirror), tt 424 s.
+       CI wall time is in the README.
+   * - Q3
+     - ss_cold sample 4 stopped on "Timestep too small" at a gate-driver node and
+       sample 2 drove the FG to -15 V. A run with VPP 0.15 V off its source still
+       ended DONE.
+     - major
+     - The record checks reject a supply node more than 50 mV off its source and a
+       pulse step more than three times the run's median, besides the rail check.
+       Gate-driver nodes carry their extracted capacitance. What removed the
+       blow-up is in the note on the ss_cold sample time step.
+     - program at ss_cold with five samples: every run DONE in 51 to 65 pulses,
+       no record rejected. Unit tests of both checks in tests/.
+   * - Q4
+     - IOUT rose about 0.5% when VPP was removed after DONE, because the
+       always-on Iref2 flowed through the VDDA well switch and VWP moved.
+     - major
+     - Iref2 runs only while the well is on VPP (enable in series with its sink),
+       and the VDDA well switch is twice as wide.
+     - row vpp_removal (at most 0.1%): 0.020% (tt), 0.032 to 0.035% (ss_cold),
+       0.019 to 0.021% (ff_hot).
+   * - Q5
+     - With ideal references the boot row passed without any DAC start-up.
+     - major
+     - The boot bench's IREF and IBIAS scale with VDDA and lose compliance near
+       0 V. The DAC has a start-up assist on its gate line.
+     - boot at every corner prints dac_strobe_error_pct: -0.13% (tt), +0.02%
+       (ss_cold), -0.09% (ff_hot), no wrong decision.
+   * - Q6
+     - Staged programming: medium code, coarse stage at the slowest rate, codes
+       under 8.
+     - major
+     - Not built here. The staged sequencer and the model come with the next
+       step of the plan.
+     - Listed in signoff/pending (coarse_stage, model).
+   * - Q7
+     - i(VIOUT) alternates by 1.6% between time points after a switch step.
+     - minor
+     - Every current figure is a mean over whole clock periods.
+     - tests/test_measure.py (mean_between on a known waveform).
+   * - P1
+     - The DAC start-up assist compared the gate line with a fixed 100 nA, so at a
+       10 nA reference it stayed on and the DAC gave 43 nA. verify_10n missed at
+       ss_cold and at every crossing.
+     - major
+     - The assist lets go near 3% of the 100 nA point. At 1 nA it still stays on.
+     - verify_10n at ss_cold and at the four crossings. verify_1n (stretch) misses
+       and is listed.
+   * - P2
+     - The first drawn fg_cell gave the FG 0.65 fF to VSS against 0.5 fF, from
+       fringe to the substrate at every FG edge with no neighbour.
+     - major
+     - Every FG edge has a CG or VWP shape beside it on its own layer: 0.063 fF.
+       k falls from 0.937 (schematic) to 0.920 (extracted, tt).
+     - fg_cell row fg_to_vss, and its planted fault (shield strapped to VSS).
+   * - P3
+     - The read mirror's output differs by 0.12 to 0.18% between SUM and IOUT,
+       over the 0.1% verify-against-mission budget.
+     - minor
+     - Not fixed. The programmed-error row, which includes it, stays within
+       ±3% with wide margin.
+     - benches/mirror_steer.sp (recorded in its failure note).
+   * - P4
+     - The last-pulse step at fast process is 0.57 to 0.63% (ff_hot), over the
+       0.5% that binds at tt, because the width table is made at typical process.
+     - minor
+     - None needed for the row, which binds at tt (0.33%). The programmed error
+       at ff_hot includes it.
+     - program at ff_hot and the crossings.
+   * - P5
+     - The DAC's fingered l=1 cascode trips the kit's Dsub model check at -40 C,
+       which the sign-off header switches off.
+     - minor
+     - None. Not traced further. Every sign-off run has the model check off
+       (ng_nomodcheck in the header that signoff writes), so the device is simulated
+       as at the other corners.
+     - dac_match at ss_cold, which runs with the check off.

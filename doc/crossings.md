@@ -25,7 +25,7 @@ Each figure comes from one nominal run (no mismatch sample) of `signoff sim swee
 | boot | DAC current at the strobe against settled | none | -0.03% | -0.07% | -0.12% | -0.06% |
 | boot | largest FG shift | none | 0.002 mV | 0.002 mV | 0.002 mV | 0.001 mV |
 | boot | VPP back-feed | none | 0.15 uA | 0.09 uA | 0.11 uA | 0.12 uA |
-| verify_10n | wrong decisions, ±2%, strobe at 50 us | verify_10n, 0 (set at ss_cold) | **1, missed** | **1, missed** | **1, missed** | **1, missed** |
+| verify_10n | wrong decisions, ±2%, strobe at 50 us | verify_10n, 0 (set at ss_cold) | 0 | 0 | 0 | 0 |
 | dac_match | code 16 against the reference | none | +0.010% | -0.039% | +0.000% | -0.035% |
 | dac_match | code 1, code 8, code 31 | none | +3.4%, +0.23%, +0.38% | -3.7%, -0.28%, -0.32% | +3.4%, +0.22%, +0.37% | -3.7%, -0.28%, -0.31% |
 | dac_match | unit gm/I | none | 4.8 /V | 4.1 /V | 4.8 /V | 4.1 /V |
@@ -45,7 +45,7 @@ The loop and DAC figures stay inside the spread of the sign-off corners. Run the
 
 ## Misses
 
-- **Verify at 10 nA.** Every crossing gives one wrong decision: with the read current 2% above the target, the latch still decides "below". This is not caused by the crossings, because the same bench misses at ss_cold too. The start-up assist of the target DAC stays on at a 10 nA reference and adds about 33 nA to the DAC output at ss and -40 C. With the assist's pull-down disconnected in a scratch copy, the bench makes no wrong decision at any of the four crossings or at ss_cold. The cause and the conditions for a fix are in the note "DAC start-up assist stays on at a 10 nA target". The circuit is not changed yet, so `make crossings` fails on this row until it is.
+- **Verify at 10 nA.** In the first round every crossing, and ss_cold as well, gave one wrong decision: with the read current 2% above the target, the latch still decided "below". The start-up assist of the target DAC stayed on at a 10 nA reference and added about 33 nA to the DAC output. After the assist was changed to let go near 3% of the 100 nA point (see the note "DAC start-up assist stays on at a 10 nA target"), the bench makes no wrong decision at any of the four crossings (rerun after that change with `signoff sim sweeps/crossings.toml verify_10n`, with fg_cell, fg_switches and read_mirror from their extracted layouts and the rest from the schematic) or at ss_cold. The other figures in the table come from the tree before that change.
 - **Last-pulse step at fast process.** At ff_hot_low_supply the last pulse steps the read current by 0.53% of the target, over the 0.5% that the specification sets at tt. The width table comes from typical-process runs, so fast process gives larger steps. The sign-off corner ff_hot, run the same way from the same tree, gives 0.57%, so this crossing is not the worst case. The programmed error at ff_hot_low_supply stays at +0.37%.
 
 ## Not run
