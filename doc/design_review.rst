@@ -198,8 +198,9 @@ made here while closing those rows and drawing the core.
      - major
      - The record checks reject a supply node more than 50 mV off its source and a
        pulse step more than three times the run's median, besides the rail check.
-       Gate-driver nodes carry their extracted capacitance. What removed the
-       blow-up is in the note on the ss_cold sample time step.
+       Gate-driver nodes carry their extracted capacitance. Reruns of the old
+       circuit did not repeat either failure, so which change removed it is not
+       established (note on the ss_cold sample time step).
      - program at ss_cold with five samples: every run DONE in 51 to 65 pulses,
        no record rejected. Unit tests of both checks in tests/.
    * - Q4

@@ -25,6 +25,6 @@ Cause: not established. The step failed during a switch transition, where the d_
 
 ## Fix in the current circuit
 
-The current circuit has the 1 fF gate-driver loads, the 8 um VDDA well switch, Iref2 gated by the well control and the 35-device DAC, and the sign-off runs at reltol 5e-6. Its ss_cold program runs (nominal and five samples, schematic fg_switches and read_mirror, extracted fg_cell) all reached DONE after 51 to 65 pulses with errors of +0.02 to +0.65%. Every record passed the rail, supply and step-spread checks. The DAC change moves every mismatch draw, so this shows that the current circuit runs clean, not which change removed the failure.
+The current circuit has the 8 um VDDA well switch, Iref2 gated by the well control and the fingered-stack DAC, its gate-driver nodes carry the capacitance extracted from the drawn fg_switches (about 2.5 fF each), and the sign-off runs at reltol 5e-6. Its ss_cold program runs (nominal and five samples, with 1 fF estimated gate loads, schematic fg_switches and read_mirror, extracted fg_cell) all reached DONE after 51 to 65 pulses with errors of +0.02 to +0.65%. Every record passed the rail, supply and step-spread checks. The DAC change moves every mismatch draw, so this shows that the current circuit runs clean, not which change removed the failure.
 
 The program bench fails any run in which FG, CG or VWP leaves the supplies by more than 0.7 V, naming the node and the time, so a return of the blow-up cannot pass as a measured record.
