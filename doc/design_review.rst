@@ -236,8 +236,10 @@ made here while closing those rows and drawing the core.
        ss_cold and at every crossing.
      - major
      - The assist lets go near 3% of the 100 nA point. At 1 nA it still stays on.
-     - verify_10n at ss_cold and at the four crossings. verify_1n (stretch) misses
-       and is listed.
+       The old margin of two to one also let mismatch hold it on in ff_hot sample 3,
+       which programmed to +11.3%.
+     - verify_10n at ss_cold and at the four crossings, programmed_error at ff_hot.
+       verify_1n (stretch) misses and is listed.
    * - P2
      - The first drawn fg_cell gave the FG 0.65 fF to VSS against 0.5 fF, from
        fringe to the substrate at every FG edge with no neighbour.
