@@ -136,9 +136,9 @@ def values(log, names):
     return found
 
 
-def read_curve(corner, vsd=0.25, name="read_curve"):
+def read_curve(corner, vsd=0.25, name="read_curve", extra=()):
     """DC sweep of the read FET in the verify state: FG voltage against drain current."""
-    deck = deck_head(corner, "read FET curve") + [
+    deck = deck_head(corner, "read FET curve", extra) + [
         "VDDA vdda 0 {vdd}",
         "VFG fg 0 {vdd - 1}",
         f"VDR vdda dr_meter {vsd}",
@@ -368,6 +368,14 @@ def calibrate_gate(corner, target, guess, volts, amps, iref="100n", rounds=2, ex
             break
         gate += math.log(current / target) / gm_over_i(volts, amps, gate)
     return gate, current
+
+
+def check_calibrated(current, target, tolerance=0.01):
+    """A calibration that ends more than tolerance away from its target would
+    measure the wrong cell."""
+    if not abs(current / target - 1) <= tolerance:
+        raise BenchError(f"calibration ends at {1e9 * current:.4g} nA against {1e9 * target:.4g} nA")
+    return current
 
 
 def gm_over_i(volts, amps, gate, delta=0.005):

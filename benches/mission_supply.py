@@ -27,11 +27,13 @@ def main():
     try:
         corner = fgbench.Corner()
         corner.vdd = PROGRAMMED_AT
-        volts, amps = fgbench.read_curve(corner)
-        lines = fgbench.deck_head(corner, "mission supply", [f".param vdd={PROGRAMMED_AT}"])
+        programmed_at = [f".param vdd={PROGRAMMED_AT}"]
+        volts, amps = fgbench.read_curve(corner, extra=programmed_at)
+        lines = fgbench.deck_head(corner, "mission supply", programmed_at)
         supplies = [line for line in fgbench.supplies(vpp="0") if not line.startswith("VDDA ")]
-        fg, _ = fgbench.calibrate_gate(corner, TARGET, fgbench.gate_for_current(volts, amps, TARGET), volts, amps,
-                                       extra=[f".param vdd={PROGRAMMED_AT}"])
+        fg, calibrated = fgbench.calibrate_gate(corner, TARGET, fgbench.gate_for_current(volts, amps, TARGET),
+                                                volts, amps, extra=programmed_at)
+        fgbench.check_calibrated(calibrated, TARGET)
         lines += [vdda_source()] + supplies + fgbench.Schedule().sources() + fgbench.code_ties(16)
         data = fgbench.run_transient(corner, "mission_supply", lines, fg, WAVES, LEVELS[-1][2],
                                      step="50n", tmax="500n", fg_digits=7)

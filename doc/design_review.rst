@@ -176,11 +176,13 @@ made here while closing those rows and drawing the core.
      - With injection off, one program phase moved the FG by 26.6 uV at reltol
        1e-4 against a true step of 237 uV, so every step was about 25% high.
      - blocker
-     - reltol 5e-6 for every transient in the sign-off configuration and for the
+     - reltol 3e-6 for every transient in the sign-off configuration and for the
        width table. At 1e-5 the drift at ff_hot was 6.7% of the fine step, at
-       5e-6 3.4%, at 3e-6 2.1%. Gear integration gave 9.8%.
-     - drift bench, row solver_drift (at most 5%): 2.12% (tt), 1.86% (ss_cold),
-       3.06% (ff_hot) on the extracted core.
+       5e-6 3.4%, at 3e-6 2.1%. Gear integration gave 9.8%. With the whole core
+       extracted, 5e-6 still gave 5.4% in the first phase at tt (note on the
+       first program phase).
+     - drift bench, row solver_drift (at most 5%) at every corner on the
+       extracted core: 1.18% (tt), 0.88% (ss_cold), 1.85% (ff_hot).
    * - Q2
      - The program transient took 525 CPU s at tt and 19 to 55 minutes at
        ss_cold, CI 63 minutes. The DAC was 517 of about 790 devices.

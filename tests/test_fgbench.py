@@ -153,3 +153,11 @@ def test_step_spread_passes_even_steps_and_names_the_outlier():
             fgbench.check_step_spread(steps)
     with pytest.raises(fgbench.BenchError, match="pulse 3"):
         fgbench.check_step_spread([-0.25e-3, -0.25e-3, 2.0e-3, -0.25e-3])
+
+
+def test_calibration_check_passes_near_target_and_fails_far():
+    assert fgbench.check_calibrated(100.5e-9, 100e-9) == 100.5e-9
+    assert fgbench.check_calibrated(99.5e-9, 100e-9) == 99.5e-9
+    for wrong in (263e-9, 50e-9, 0.6e-9, -100e-9, float("nan")):
+        with pytest.raises(fgbench.BenchError):
+            fgbench.check_calibrated(wrong, 100e-9)
