@@ -3,7 +3,7 @@ SHELL := bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout-plots program test unit smoke signoff width-table crossings program-code31 program-ss-cold dac-start clean
+.PHONY: all layout layout-plots program test unit smoke signoff width-table crossings program-code31 program-ss-cold mission-supply dac-start clean
 
 all: build/hci.osdi build/fgtrim_seq.vvp layout
 
@@ -93,6 +93,10 @@ program-code31: all
 # program transients at ss_cold, nominal and five samples, for the CPU time of the longest run
 program-ss-cold: all
 	signoff sim signoff/fgtrim.toml program --corner ss_cold --samples 5
+
+# IOUT at VDDA 3.0, 3.3 and 3.6 V after programming at 3.3 V, for the datasheet
+mission-supply: all
+	signoff sim signoff/fgtrim.toml mission_supply --corner tt,ss_cold,ff_hot --samples 0
 
 dac-start: all
 	signoff sim sweeps/fgtrim_sweeps.toml dac_start dac_match --corner tt,ss_cold,ff_hot --samples 0
