@@ -40,7 +40,7 @@ XDCG2N GCG2 CGSB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.1
 * WELL SWITCH
 * The VPP side carries the injector and bias currents, about 15 uA. The VDDA
 * side carries only the read current, and its on-resistance moves with its
-* well (VHI), so it is wide to keep VWP within 0.1 mV of VDDA in every mode.
+* well (VHI), so it is wide to keep VWP within about 0.1 mV of VDDA at 100 nA.
 XSWP1 VWP GWP1 VPP VHI sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSWP2 VWP GWP2 VDDA VHI sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -19,30 +19,69 @@ kud-fgtrim is a one-time-programmable analog trim cell for SKY130. A microcontro
  VDDL ─[level_shifter] x 14 ◄── phase controls ◄── [fgtrim_seq] ◄── CLK, RST_N, TEST_EN, START, CODE, T_INJECT, T_VERIFY
 ```
 
+fg_cell, fg_switches and read_mirror are drawn in Magic (layout/draw.tcl) from the kit's device generators. The rest of the circuit is schematic.
+
+| fg_cell | fg_switches | read_mirror |
+|---|---|---|
+| ![fg_cell](doc/layout/fg_cell.png) | ![fg_switches](doc/layout/fg_switches.png) | ![read_mirror](doc/layout/read_mirror.png) |
+
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematic (no block is drawn yet) in ngspice 45 with the sky130A models, in the last whole run of `make test` (`signoff run signoff/fgtrim.toml`) on a clean clone. No figure comes from the model, which is not built yet, or from an extracted layout.
+Every figure below comes from a transistor-level simulation in ngspice 45 with the sky130A models. fg_cell, fg_switches and read_mirror are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic; the "Source" column says which. Unless a row names another run, the figures come from the whole run of `.ci/run` on a clean clone of this tree (`signoff run signoff/fgtrim.toml` and the three block configurations, 26.1 minutes on 8 cores, reltol 3e-6). No figure comes from a model, which is not built yet.
 
-| Row | Limit | Result (schematic) | Corners and samples | Status |
-|---|---|---|---|---|
-| Whole circuit programs from 90% to DONE, typical | DONE | DONE after 32 pulses | tt | met |
-| Whole circuit programs from 90% to DONE | DONE | DONE after 32, 61 and 17 pulses | tt, ss_cold, ff_hot | met |
-| Programmed error, 100 nA, VPP removed before IOUT is read | ±3% | +0.60% to +1.08% (tt), +0.59% to +1.00% (ss_cold, 3 of 5 samples), +0.27% to +1.00% (ff_hot) | 3 corners, 5 samples each | pending: ss_cold samples 2 and 4 rejected (see below) |
-| Last-pulse step at 100 nA | ≤ 0.5% | 0.34% | tt | met |
-| Verify at 10 nA, ±2%, strobe 50 us after the read drain returns | 0 errors | 0 | ss_cold | met (schematic comparator) |
-| Read disturb, 100 read phases at 85 C, 3.6 V | < 1 mV | under 0.001 mV | all three corners | met |
-| Program-bias loop phase margin | ≥ 60° | 90.7° (tt), 97.2° (ss_cold), 87.6° (ff_hot); DC loop gain 72, 76, 65 dB | 3 corners | met |
-| Programming current, VPP plus VDDA, whole program phase | ≤ 60 uA | 17.0 uA (peak 307 uA at a transition) | tt | met |
-| Boot decision, strobe 100 us after the supplies settle, cell ±5%, three supply orders | 0 errors | 0; FG shift under 0.03 mV; VPP back-feed at most 0.13 uA | 3 corners | met |
-| Verify at 1 nA, ±5%, 200 us (stretch) | 0 errors | 0 | 3 corners | met |
-| Model pulse count, model range | ±10%, ±3% | not built | | pending |
-| Sequencer bench, reset test, routing and slack | | not built | | pending |
+| Row | Limit | Result | Corners and samples | Source | Status |
+|---|---|---|---|---|---|
+| Whole circuit programs from 90% to DONE, typical | DONE | DONE after 33 pulses | tt | extracted core | met |
+| Whole circuit programs from 90% to DONE | DONE | DONE after 30 to 35 (tt), 53 to 65 (ss_cold), 18 to 20 (ff_hot) pulses | 3 corners, nominal and 5 samples | extracted core | met |
+| Programmed error, 100 nA, VPP removed before IOUT is read | ±3% | +0.11 to +0.77% (tt), +0.04 to +0.67% (ss_cold), +0.19 to +0.64% (ff_hot) | 3 corners, nominal and 5 samples | extracted core | met |
+| Last-pulse step at 100 nA | ≤ 0.5% | 0.32% | tt | extracted core | met |
+| Verify at 10 nA, ±2%, strobe 50 us after the read drain returns | 0 errors | 0 | ss_cold | extracted core | met |
+| Read disturb, 100 read phases at 85 C, 3.6 V | < 1 mV | 0.000008 mV at most (0.0005 mV before the injection-off run is subtracted) | 3 corners | extracted core | met |
+| Program-bias loop phase margin | ≥ 60° | 90.1° (tt), 96.3° (ss_cold), 87.1° (ff_hot); DC loop gain 72, 76, 65 dB | 3 corners | schematic (k = 0.9 in the deck) | met |
+| Programming current, VPP plus VDDA, whole program phase | ≤ 60 uA | 16.9 uA (peak 409 uA at a transition) | tt | extracted core | met |
+| Boot decision, strobe 100 us after the supplies settle, cell ±5%, three supply orders | 0 errors | 0; DAC current at the strobe −0.13% (tt), +0.02% (ss_cold), −0.09% (ff_hot) of settled; FG shift under 0.004 mV over the power cycle; VPP back-feed at most 0.20 uA | 3 corners | extracted core | met |
+| Verify at 1 nA, ±5%, 200 us (stretch) | 0 errors | 1 at every corner | 3 corners | extracted core | missed, listed |
+| Model pulse count, model range | ±10%, ±3% | not built | | | pending |
+| Sequencer bench, reset test, routing and slack | | not built | | | pending |
 
-The bias-loop figures come from the `.ac` deck `benches/bias_loop.sp`, the others from the command benches in `benches/`. The program bench also prints the FG excursion in the first microsecond after the injector-drain step (about -36 mV at tt), the CG headroom (VPP less the highest CG while injecting, 410 to 496 mV) and IOUT with VPP still on (about 0.5% lower than after VPP is removed).
+The project's own rows:
 
-At ss_cold the step per pulse is only 0.11 to 0.19% with the typical-process width, so the nominal run and the samples need 61 to 98 pulses, against 32 at tt. In mismatch samples 2 and 4 the solver blew up at a switch step (the FG driven to -15 V within accepted time points), which the program bench now rejects, so the programmed-error row lacks two of its 15 values and stays pending. The cause is not traced yet. The whole run took about 63 minutes on 8 cores (3696 s in the spec check), well over the 30 minutes aimed at, because each ss_cold program transient takes 25 to 55 CPU minutes.
+| Row | Limit | Result | Corners | Source | Status |
+|---|---|---|---|---|---|
+| FG drift per program phase with injection off (solver_drift), against the fine step | ≤ 5% | 1.18% (tt), 0.88% (ss_cold), 1.85% (ff_hot) | 3 corners | extracted core | met |
+| IOUT change when VPP is removed after DONE (vpp_removal) | ≤ 0.1% | 0.019 to 0.042% | 3 corners, nominal and 5 samples | extracted core | met |
+| CG headroom, VPP less the highest CG while injecting (cg_headroom) | ≥ 0 mV | 400 to 473 mV | 3 corners, nominal and 5 samples | extracted core | met |
+| fg_cell: FG capacitance to VSS (fg_to_vss) | ≤ 0.5 fF | 0.063 fF; k 0.920 (tt), 0.940 (ss_cold), 0.903 (ff_hot) | 3 corners | extracted fg_cell | met |
+| read_mirror: SUM current within 0.2% of final after the read drain returns, 10 nA (mirror_recovery) | ≤ 5 us | 2.55 (tt), 2.05 (ss_cold), 3.10 (ff_hot) us | 3 corners | extracted read_mirror | met |
+| fg_switches: smallest break-before-make gap over the five pairs (break_before_make) | ≥ 0 ns | 3.92 (tt), 3.40 (ss_cold), 4.17 (ff_hot) ns | 3 corners | extracted fg_switches | met |
 
-Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
+The drawn blocks pass DRC (KLayout and Magic, zero errors) and LVS (netgen): fg_cell 776 um², fg_switches 4152 um², read_mirror 1141 um². The figures of the three block rows come from `signoff run signoff/CELL.toml` in the same CI run.
+
+Two planted faults, each a patch applied to a copy, are caught in the same run. In the layout, fg_cell's VWP shield under the FG wire is strapped to VSS instead of the read FET's guard ring: DRC and LVS still pass, and fg_to_vss reads 1.46 fF at every corner. In a circuit, the OTA's Miller capacitor is drawn 16 times smaller: the bias-loop phase margin falls to 37 to 42°.
+
+### Run time
+
+The longest program transient is ss_cold mismatch sample 1, 1022 CPU seconds (17.0 minutes), against the 20 CPU minutes aimed at. The ss_cold runs take 815 to 1022 s, the tt runs 474 to 549 s and the ff_hot runs 271 to 299 s. All are from the CI run above, where `.ci/run` took 26.1 minutes of wall time on 8 cores (197 CPU minutes). The program bench prints each run's CPU time as cpu_s.
+
+The first circuit took 525 CPU s at tt and 19 to 55 minutes at ss_cold, at reltol 1e-4, and CI took 63 minutes. What changed the time:
+- The DAC became one fingered stack a bit, 93 MOSFETs against 517. Together with the extracted fg_cell and reltol 5e-6, the tt run took 424 s and the ss_cold runs 689 to 855 s.
+- reltol went from 1e-4 to 3e-6 for the drift row. On the code-31 run at ff_hot, 3e-6 costs 23% more CPU than 5e-6 (378 against 308 s).
+- `set xtrtol` was not used, since it blew up a run of the first circuit at a switch step. Gear integration was tried on the drift bench at ff_hot and gave 9.8% drift against 3.4% with the trapezoidal rule at 5e-6.
+- The number of time points at each switch step (about 120 in the first circuit) was not reduced.
+
+### Other recorded runs
+
+| Run | Command | Result | Source |
+|---|---|---|---|
+| Code 31 at ff_hot (target 193.75 nA) | `make program-code31` | DONE after 24 pulses, error −0.05%, CG headroom 382 mV, 378 CPU s | extracted core |
+| IOUT against VDDA after programming at 3.3 V | `make mission-supply` | IOUT −0.09 to −0.10% at 3.0 V and +0.08 to +0.09% at 3.6 V against 3.3 V, at the process and temperature of tt, ss_cold and ff_hot | extracted core |
+| Crossing corners | `make crossings` | see doc/crossings.md | schematic, fg_cell extracted (verify at 10 nA rerun with the whole core extracted) |
+| Injection width table | `make width-table` | tables/t_inject.csv, 9 points | schematic, every block |
+| DAC start-up and matching | `make dac-start` | code 16 within 0.06% of settled 100 us after VDDA settles | schematic DAC |
+
+The mission-supply bench is not a row of the specification, so the sign-off run does not run it.
+
+Rows not met or not built yet are listed in `signoff/pending`, which CI prints. The review of the plan and of the first circuit, with the run that covers each finding, is in doc/design_review.rst, and each design failure met on the way has a note in doc/failures/.
 
 ## Use
 
@@ -50,33 +89,46 @@ Two commands do all set-up, from a clean clone:
 
 | Command | What it does |
 |---|---|
-| `make program` | builds the injection model and the sequencer, then programs the cell at the typical corner (nominal, no mismatch sample) and prints pulses, DONE and IOUT, in about 15 minutes |
+| `make program` | builds the injection model, the sequencer and the layout, then programs the cell at the typical corner (nominal, no mismatch sample) and prints pulses, DONE and IOUT, in about 10 minutes |
 | `make test` | builds everything, runs the unit tests of the measurement code, the sequencer's Icarus smoke test, a short d_cosim deck and the level-shifter deck at ss and -40 C, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (`.ci/run` calls it) |
 
-The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim Icarus library, OpenVAF, Icarus Verilog 13, Yosys, Python 3 with pytest (installed by `.ci/run`), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim Icarus library, OpenVAF, Icarus Verilog 13, Yosys, Magic, netgen, KLayout, Python 3 with pytest (installed by `.ci/run`), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
-Longer sweeps are make targets whose results are recorded. `make width-table` remakes `tables/t_inject.csv`, the injection width by VPP, temperature and target, from typical-process runs.
+Longer sweeps are make targets whose results are recorded above or in doc/:
+
+| Target | What it runs |
+|---|---|
+| `make width-table` | remakes `tables/t_inject.csv`, the injection width by VPP and temperature, from typical-process runs |
+| `make crossings` | each block's shortest bench at four corners that cross process, temperature, supply and passives (doc/crossings.md) |
+| `make program-code31` | the program bench at code 31 and ff_hot, where the CG comes nearest VPP |
+| `make program-ss-cold` | the program bench at ss_cold with five samples, the longest runs |
+| `make dac-start` | the DAC start-up and matching decks at the three corners |
+| `make layout-plots` | the layout pictures in doc/layout |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `fgtrim.spice` (schematic only) |
+| `layout/` | `draw.tcl`, the Magic script that draws fg_cell, fg_switches and read_mirror from the kit's device generators, and `plot.py` for the pictures |
 | `models/` | `hci.va`, the OpenVAF injection device, and `fg_injection.spice`, the hook that the top level places at each FG transistor's source |
 | `rtl/` | `fgtrim_seq.sv`, the sequencer |
-| `benches/` | the benches that the sign-off configuration runs, the d_cosim wrapper of the sequencer and the measurement code |
+| `benches/` | the benches that the sign-off configurations run, the d_cosim wrapper of the sequencer and the measurement code |
 | `tables/` | the generated injection-width table |
-| `signoff/` | the sign-off configuration, the locked limits it includes, and the pending list |
-| `tests/` | unit tests of the measurement code, and test inputs in `tests/cases/` |
-| `doc/` | the design review table and notes on design failures |
+| `signoff/` | the sign-off configurations (the whole circuit, and one for each drawn block), the locked limits they include, and the pending list |
+| `sweeps/` | configurations of the recorded sweeps outside CI |
+| `tests/` | unit tests of the measurement code, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, notes on design failures, the recorded attempts, the crossing corners and the layout pictures |
 
 ## Operation
 
 The tester loads a code, the injection width and the verify time, then pulses START. The sequencer first verifies, and a cell already at or above its target stops with FAIL and a count of 0, since the FG cannot be lowered without erase. Otherwise each pulse walks the switches into the program state one clock a pair (read drain and DAC steering, control gate, well, bias drain, two clocks of servo settling, injector drain), injects for the loaded width, walks back in the reverse order and verifies. The first comparator flip ends the run with DONE. After 255 pulses without one, the run ends with FAIL.
 
-While programming, the well is on VPP and the OTA servoes the control gate so that the bias FET carries Vref/R_deg, which holds the FG at a fixed distance below VPP. The injector then sees the same gate voltage at every pulse, so each pulse adds about the same charge. In verify, every FG terminal is back on VDDA, exactly as in mission mode, and the read current flows through the very mirror branch that drives IOUT.
+While programming, the well is on VPP and the OTA servoes the control gate so that the bias FET carries Vref/R_deg, which holds the FG at a fixed distance below VPP. The injector then sees the same gate voltage at every pulse, so each pulse adds about the same charge. In verify, every FG terminal is back on VDDA, exactly as in mission mode, and the read current flows through the very mirror branch that drives IOUT. Iref2, the program-bias current, runs only while the well is on VPP, so no current but the read current flows through the VDDA well switch in verify or mission mode.
 
 TEST_EN low forces every phase control, the comparator controls and the mirror steering to the mission state without a clock, so the part is safe at power-up before any tester clock runs.
+
+The injection width comes from `tables/t_inject.csv` by VPP and temperature. At 100 nA it is 40 cycles at 5.0 V and -40 C, 11 at 5.25 V and 25 C, and 4 at 5.5 V and 85 C.
 
 ### Sequencer ports
 
@@ -94,8 +146,9 @@ TEST_EN low forces every phase control, the comparator controls and the mirror s
 
 ## Notes on the simulations
 
-- The injection of each FG transistor is the OpenVAF device `hci`, with the specification's equation and defaults, placed in series with the transistor's source by `fg_injection`. The drawn cell stays kit devices alone.
+- The injection of each FG transistor is the OpenVAF device `hci`, with the specification's equation and defaults, placed in series with the transistor's source by `fg_injection`. The drawn cell stays kit devices alone, so the extracted runs keep injection.
 - The FG has no DC path. Every bench sets its charge with `.ic` and reads the operating point's well voltage first, because the xhigh_po resistor model can settle the operating point far off the supplies. A bench whose well is not on VDDA at the start fails.
-- The FG charge is sensitive to the simulator's tolerance. At reltol 1e-3 the full circuit gained about eight times the injected charge each pulse from switching transients alone. The configuration runs at reltol 1e-4, where a 100 us run still shows about 40% more FG step per pulse than at 1e-6.
+- The FG keeps every Newton residual of the capacitive currents at each switch step, so the solver's tolerance sets a false charge per pulse. The drift bench walks the program schedule with injection off and holds that drift to 5% of the fine step. It needs reltol 3e-6 with the whole core extracted, which the sign-off configuration and the width table use.
+- The program bench rejects a record in which FG, CG or VWP leaves the supplies by more than 0.7 V, a supply node leaves its source by more than 50 mV, or one pulse's FG step is more than three times the run's median.
 - The tester clock reaches the RTL alone, so the benches drive it as a digital oscillator. Every control that reaches an analog block leaves the RTL through a bridge with 5 ns edges and passes through the level shifters' own inverters on VDDL.
 - The Icarus shim of d_cosim prints "time reversal" when ngspice rejects a time point just after a clock edge. These lines are counted (cosim_time_reversals) and not taken as a failed run. Any other error fails the bench.
