@@ -187,12 +187,12 @@ made here while closing those rows and drawing the core.
      - The program transient took 525 CPU s at tt and 19 to 55 minutes at
        ss_cold, CI 63 minutes. The DAC was 517 of about 790 devices.
      - blocker
-     - DAC of one fingered stack a bit (35 devices, then 45 with the assist's
-       pull-up), code-16 spread rechecked by the matching deck. ``set xtrtol`` was
+     - DAC of one fingered stack a bit: 93 MOSFETs with the start-up assist,
+       against 517. Code 16 rechecked by the matching deck. ``set xtrtol`` was
        not used, since it blew up a run before.
-     - program bench prints cpu_s. ss_cold nominal and five samples took 689 to
-       855 CPU s (extracted fg_cell, schematic switches and mirror), tt 424 s.
-       CI wall time is in the README.
+     - program bench prints cpu_s. At reltol 3e-6 with the whole core extracted,
+       the ss_cold runs took 921 to 1012 CPU s (nominal and two samples). The
+       whole-run figures and the CI wall time are in the README.
    * - Q3
      - ss_cold sample 4 stopped on "Timestep too small" at a gate-driver node and
        sample 2 drove the FG to -15 V. A run with VPP 0.15 V off its source still

@@ -57,7 +57,7 @@ The project's own rows:
 
 The drawn blocks pass DRC (KLayout and Magic, zero errors) and LVS (netgen): fg_cell 776 um², fg_switches 4152 um², read_mirror 1141 um². The figures of the three block rows come from `signoff run signoff/CELL.toml` in the same CI run.
 
-Two planted faults, each a patch applied to a copy, are caught in the same run. In the layout, fg_cell's VWP shield under the FG wire is strapped to VSS instead of the read FET's guard ring: DRC and LVS still pass, and fg_to_vss reads 1.46 fF at every corner. In a circuit, the OTA's Miller capacitor is drawn 16 times smaller: the bias-loop phase margin falls to 37 to 42°.
+Two planted faults, each a patch applied to a copy, are caught in the same run. In the layout, fg_cell's VWP shield under the FG wire is strapped to VSS instead of the read FET's guard ring: DRC and LVS still pass, and fg_to_vss reads 1.46 fF at every corner. In a circuit, the OTA's Miller capacitor is made 16 times smaller in area: the bias-loop phase margin falls to 37 to 42°.
 
 ### Run time
 
