@@ -78,10 +78,9 @@ def run(corner, order, fg, label):
              *REFERENCES, "VIOUT iout 0 1.5", "CCMPOUT cmp_out 0 5f"]
     deck = fgbench.deck_head(corner, f"boot {label}") + lines + schedule.sources()
     deck += fgbench.code_ties(16)
-    before = os.times()
+    before = fgbench.child_cpu_seconds()
     data = fgbench.run_transient(corner, label, deck, fg, WAVES, stop)
-    after = os.times()
-    cpu = after.children_user - before.children_user + after.children_system - before.children_system
+    cpu = fgbench.child_cpu_seconds() - before
     t = data["time"]
     strobes = measure.crossings(t, data["v(cmp_clk)"], corner.vddl / 2, "rise")
     if len(strobes) != 1:

@@ -73,21 +73,26 @@ def link_sequencer(folder):
     os.symlink(image, link)
 
 
+def child_cpu_seconds():
+    """User plus system CPU time of every finished child process so far."""
+    times = os.times()
+    return times.children_user + times.children_system
+
+
 def run_ngspice(deck_text, name, folder, timeout=3600):
     """Runs one deck in batch mode and returns its log; a failed run raises."""
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(deck_text)
-    before = os.times()
+    before = child_cpu_seconds()
     try:
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
                                     stderr=subprocess.STDOUT, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name}: ngspice ran past {timeout} s")
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    cpu = child_cpu_seconds() - before
     with open(log) as handle:
         text = handle.read()
     if result.returncode != 0:

@@ -12,7 +12,6 @@ TARGET = 100e-9
 PROGRAMMED_AT = 3.3
 # plateaus: (VDDA, start, end); IOUT is averaged over the last 10 us of each
 LEVELS = [(3.3, 0.0, 40e-6), (3.0, 45e-6, 85e-6), (3.6, 90e-6, 130e-6)]
-RAMP = 5e-6
 WAVES = ["i(VIOUT)"]
 
 
