@@ -61,7 +61,7 @@ Two planted faults, each a patch applied to a copy, are caught in the same run. 
 
 ### Run time
 
-The longest program transient is ss_cold mismatch sample 1, 1022 CPU seconds (17.0 minutes), against the 20 CPU minutes aimed at. The ss_cold runs take 815 to 1022 s, the tt runs 474 to 549 s and the ff_hot runs 271 to 299 s. All are from the CI run above, where `.ci/run` took 26.1 minutes of wall time on 8 cores (197 CPU minutes). The program bench prints each run's CPU time as cpu_s.
+The longest program transient is ss_cold mismatch sample 1, 1022 CPU seconds (17.0 minutes), against the 20 CPU minutes aimed at. The ss_cold runs take 815 to 1022 s, the tt runs 474 to 549 s and the ff_hot runs 271 to 299 s. All are from the CI run above, where `.ci/run` took 26.1 minutes of wall time on 8 cores (197 CPU minutes). The program bench prints each run's CPU time as cpu_s. A second whole run of `.ci/run` on a clean clone, made after the benches' CPU timing was moved into one helper and with the locked limits beside the clone (the lock check passed), took 26.5 minutes of wall time and gave the same programmed errors. Its longest program transient took 1008 CPU seconds.
 
 The first circuit took 525 CPU s at tt and 19 to 55 minutes at ss_cold, at reltol 1e-4, and CI took 63 minutes. What changed the time:
 - The DAC became one fingered stack a bit, 93 MOSFETs against 517. Together with the extracted fg_cell and reltol 5e-6, the tt run took 424 s and the ss_cold runs 689 to 855 s.
