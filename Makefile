@@ -3,7 +3,7 @@ SHELL := bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout-plots program test unit smoke signoff width-table crossings program-code31 program-ss-cold mission-supply dac-start clean
+.PHONY: all layout layout-plots program test unit smoke signoff width-table crossings program-code31 program-ss-cold mission-supply dac-start cmp-offset verify-noise model-ladder program-1u temp-drift plots flow clean
 
 all: build/hci.osdi build/fgtrim_seq.vvp layout
 
@@ -42,12 +42,10 @@ unit: all
 
 smoke: all
 	@mkdir -p build/smoke
-	iverilog -g2012 -o build/smoke/seq_smoke.vvp tests/cases/seq_smoke_tb.sv rtl/fgtrim_seq.sv
-	vvp -n build/smoke/seq_smoke.vvp | tee build/smoke/seq_smoke.log
-	@grep -q ' 0 failed' build/smoke/seq_smoke.log
 	cd build/smoke && ROOT=$(CURDIR) ngspice -b $(CURDIR)/tests/cases/cosim_smoke.sp > cosim_smoke.log 2>&1
-	@grep -E '^(done|pulses) = ' build/smoke/cosim_smoke.log
-	@grep -q '^done = 1$$' build/smoke/cosim_smoke.log && grep -q '^pulses = 5$$' build/smoke/cosim_smoke.log
+	@grep -E '^(done|pulses|stage) = ' build/smoke/cosim_smoke.log
+	@grep -q '^done = 1$$' build/smoke/cosim_smoke.log && grep -q '^pulses = 11$$' build/smoke/cosim_smoke.log \
+	  && grep -q '^stage = 2$$' build/smoke/cosim_smoke.log
 	cd build/smoke && ROOT=$(CURDIR) ngspice -b $(CURDIR)/tests/cases/level_shifter_ss_cold.sp > level_shifter.log 2>&1
 	@test $$(grep -c '^out_at_powerup *= *[0-9.e+-]*e-0[0-9]' build/smoke/level_shifter.log) -eq 2
 
@@ -56,6 +54,11 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# SEQUENCER LAYOUT
+# stock OpenROAD flow on sky130hd, then routing violations and slack at each corner
+flow:
+	bash flow/seq_flow.sh
 
 # RECORDED SWEEPS
 width-table: all
@@ -98,8 +101,34 @@ program-ss-cold: all
 mission-supply: all
 	signoff sim signoff/fgtrim.toml mission_supply --corner tt,ss_cold,ff_hot --samples 0
 
+# the stage ladder in the model from a fresh cell, codes 8 to 31, nominal and five samples a corner
+model-ladder: all
+	signoff sim sweeps/fgtrim_sweeps.toml model_ladder --corner tt,ss_cold,ff_hot --samples 5 -j 8 \
+	  | tee build/model_ladder.log
+
+# the 1 uA decade from 90% on transistors, at the corner where gm/I is lowest
+program-1u: all
+	signoff sim sweeps/fgtrim_sweeps.toml program_1u --corner ss_cold --samples 0 | tee build/program_1u.log
+
+# IOUT at -40, 25 and 85 C after programming at 25 C, and the mission-mode VDDA current
+temp-drift: all
+	signoff sim sweeps/fgtrim_sweeps.toml temp_drift --corner tt --samples 0 | tee build/temp_drift.log
+
+# the datasheet's curves in doc/datasheet, from the runs of model-ladder
+plots:
+	test -x build/plot-env/bin/python || { python3 -m venv build/plot-env && build/plot-env/bin/pip install -q matplotlib; }
+	build/plot-env/bin/python doc/plots.py
+
 dac-start: all
 	signoff sim sweeps/fgtrim_sweeps.toml dac_start dac_match --corner tt,ss_cold,ff_hot --samples 0
+
+# untrimmed comparator offset at the 100 nA and 10 nA verify timing, twenty mismatch samples a corner
+cmp-offset: all
+	signoff sim sweeps/fgtrim_sweeps.toml cmp_offset --corner tt,ss_cold,ff_hot --samples 20
+
+# noise of one 10 nA verify decision, estimated from .noise
+verify-noise: all
+	signoff sim sweeps/fgtrim_sweeps.toml verify_noise --corner tt,ss_cold,ff_hot --samples 0
 
 clean:
 	rm -rf build

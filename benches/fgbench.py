@@ -141,8 +141,10 @@ def values(log, names):
     return found
 
 
-def read_curve(corner, vsd=0.25, name="read_curve", extra=()):
+def read_curve(corner, vsd=0.25, name="read_curve", extra=(), low=None, high=None):
     """DC sweep of the read FET in the verify state: FG voltage against drain current."""
+    low = corner.vdd - 2.2 if low is None else low
+    high = corner.vdd - 0.4 if high is None else high
     deck = deck_head(corner, "read FET curve", extra) + [
         "VDDA vdda 0 {vdd}",
         "VFG fg 0 {vdd - 1}",
@@ -151,7 +153,7 @@ def read_curve(corner, vsd=0.25, name="read_curve", extra=()):
         "XCELL fg vdda vdda vdda vdda vdda vdda vdda vdda dr 0 fg_cell",
         ".control",
         "set wr_singlescale",
-        "dc VFG $&start $&stop 2m".replace("$&start", f"{corner.vdd - 2.2:.4f}").replace("$&stop", f"{corner.vdd - 0.4:.4f}"),
+        f"dc VFG {low:.4f} {high:.4f} 2m",
         "wrdata curve.dat i(VAM)",
         ".endc",
         ".end"]

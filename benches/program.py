@@ -2,7 +2,8 @@
 """Program bench: the whole circuit with the sequencer programs from 90% of the
 target to DONE, after which the program pin is removed and IOUT measured.
 
-usage: program.py [CODE]   (target code, 16 by default, for IREF times CODE/16)"""
+usage: program.py [CODE [IREF]]   (target code, 16 by default, for IREF times CODE/16;
+                                 IREF 100e-9 by default, or 1e-6 for the 1 uA decade)"""
 import os
 import sys
 
@@ -11,10 +12,12 @@ import fgbench  # noqa: E402
 import measure  # noqa: E402
 
 IREF = 100e-9
+DECADES = (100e-9, 1e-6)      # decades whose verify fits T_VERIFY
 START_FRACTION = 0.90
 T_VERIFY = 16                 # cycles at 100 nA
 MAX_PULSES = 120              # simulated window; a run that needs more reports done = 0
 CYCLES_PER_PULSE = 16 + T_VERIFY + 6
+SKIPPED_STAGES = 2            # coarse and medium, one verify each from 90%
 
 
 def bits(prefix, value, count, vddl_node="vddl"):
@@ -25,7 +28,7 @@ def bits(prefix, value, count, vddl_node="vddl"):
     return lines
 
 
-def tester_lines(corner, code, t_inject, t_verify):
+def tester_lines(corner, code, t_inject, t_verify, iref=IREF):
     """Supplies, references, clock and tester ties, all at the bench edge."""
     return [
         "* SUPPLIES AND REFERENCES",
@@ -34,7 +37,7 @@ def tester_lines(corner, code, t_inject, t_verify):
         "BVPP vpp_src 0 V={vpp}/(1+exp((v(tdly)-0.5*{vddl})/0.02))",
         "RVPP vpp_src vpp 100",
         "CVPP vpp 0 100p",
-        "IIREF iref 0 100n",
+        f"IIREF iref 0 {iref:.6g}",
         "IIBIAS ibias 0 1u",
         "VIOUT iout_load 0 1.5",
         "RIOUT iout iout_load 10k",
@@ -61,24 +64,28 @@ def dut_lines():
     seq = ("XSEQ clk rst_n test_en start c0 c1 c2 c3 c4 "
            + " ".join(f"ti{i}" for i in range(8)) + " "
            + " ".join(f"tv{i}" for i in range(8))
-           + " cmp_out done fail " + " ".join(f"cnt{i}" for i in range(8)) + " "
+           + " cmp_out done fail stage0 stage1 " + " ".join(f"cnt{i}" for i in range(8)) + " "
            + " ".join(f"dac{i}" for i in range(5))
            + " p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test seq_cosim")
     return ["* DEVICE UNDER TEST", seq, fgbench.top_instance("dac")]
 
 
 WAVES = ["v(xtop.fg)", "v(xtop.vwp)", "v(xtop.cg)", "v(vpp)", "v(vpp_src)", "v(p_id)", "v(cmp_clk)", "v(done)", "v(fail)",
-         "i(VIOUT)", "i(VDDA)"] + [f"v(cnt{i})" for i in range(8)]
+         "i(VIOUT)", "i(VDDA)", "v(stage0)", "v(stage1)"] + [f"v(cnt{i})" for i in range(8)]
 
 
-def program_deck(corner, code, fg_start, t_inject):
-    t_cap = 20e-6 + MAX_PULSES * (CYCLES_PER_PULSE + t_inject) * 1e-6
+def program_deck(corner, code, fg_start, t_inject, iref=IREF):
+    t_cap = 20e-6 + (MAX_PULSES * (CYCLES_PER_PULSE + t_inject) + SKIPPED_STAGES * (T_VERIFY + 6)) * 1e-6
     lines = fgbench.deck_head(corner, "program bench", [f".include {fgbench.ROOT}/benches/seq_cosim.spice",
                                                         '.param seq_vvp="fgtrim_seq.vvp"'])
-    lines += tester_lines(corner, code, t_inject, T_VERIFY) + dut_lines()
+    lines += tester_lines(corner, code, t_inject, T_VERIFY, iref) + dut_lines()
     lines += [f".ic v(xtop.fg)={fg_start:.6f}",
               ".control",
               fgbench.osdi_control(),
+              "* The XSPICE devices make ngspice force trtol to 1, whose extra time points",
+              "* leave false charge on the FG (about 9% of a fine step at tt); xtrtol",
+              "* restores the default truncation tolerance.",
+              "set xtrtol=7",
               "set wr_singlescale",
               "set wr_vecnames",
               "save " + " ".join(WAVES),
@@ -116,6 +123,7 @@ def analyse(corner, target, data, volts, amps, t_inject):
                "t_inject_cycles": t_inject}
     count = measure.word([series[-1] for series in (data[f"v(cnt{i})"] for i in range(8))], half)
     figures["pulses"] = count
+    figures["stage"] = measure.word([data["v(stage0)"][-1], data["v(stage1)"][-1]], half)
     done = bool(done_edges) and not fail_edges
     figures["done"] = 1 if done else 0
     if inject_edges:
@@ -154,20 +162,23 @@ def analyse(corner, target, data, volts, amps, t_inject):
 def main():
     try:
         code = int(sys.argv[1]) if len(sys.argv) > 1 else 16
+        iref = float(sys.argv[2]) if len(sys.argv) > 2 else IREF
     except ValueError:
         fgbench.fail(__doc__)
     if not 1 <= code <= 31:
         fgbench.fail(f"code {code} is outside 1 to 31")
-    target = IREF * code / 16
+    if not any(abs(iref / decade - 1) < 1e-6 for decade in DECADES):
+        fgbench.fail(f"IREF {iref:g} A is not one of the decades {DECADES}")
+    target = iref * code / 16
     try:
         corner = fgbench.Corner()
-        t_inject = fgbench.width_table_row(corner)["cycles"]
+        t_inject = fgbench.width_table_row(corner, decade=iref)["cycles"]
         volts, amps = fgbench.read_curve(corner)
         wanted = START_FRACTION * target
         fg_start, _ = fgbench.calibrate_gate(corner, wanted, fgbench.gate_for_current(volts, amps, wanted),
-                                             volts, amps)
+                                             volts, amps, iref=f"{iref:.6g}")
         fgbench.link_sequencer(corner.folder)
-        log = fgbench.run_ngspice(program_deck(corner, code, fg_start, t_inject), "program", corner.folder)
+        log = fgbench.run_ngspice(program_deck(corner, code, fg_start, t_inject, iref), "program", corner.folder)
         data = measure.load_wrdata(os.path.join(corner.folder, "program.dat"), WAVES)
         figures = analyse(corner, target, data, volts, amps, t_inject)
         figures.update(fgbench.values(log, ["cosim_time_reversals", "singular_matrix_retries",

@@ -5,7 +5,7 @@
 * output at 0 V.
 .subckt seq_cosim CLK RST_N TEST_EN START CODE0 CODE1 CODE2 CODE3 CODE4
 + TI0 TI1 TI2 TI3 TI4 TI5 TI6 TI7 TV0 TV1 TV2 TV3 TV4 TV5 TV6 TV7 CMP_OUT
-+ DONE FAIL CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 DAC0 DAC1 DAC2 DAC3 DAC4
++ DONE FAIL STAGE0 STAGE1 CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 CNT6 CNT7 DAC0 DAC1 DAC2 DAC3 DAC4
 + P_RD P_CG P_WP P_BD P_ID CMP_RST CMP_CLK TEST
 
 * INPUT BRIDGES
@@ -24,16 +24,16 @@ aadc [RST_N TEST_EN START CODE4 CODE3 CODE2 CODE1 CODE0
 aseq [CLK d_rst_n d_test_en d_start d_code4 d_code3 d_code2 d_code1 d_code0
 + d_ti7 d_ti6 d_ti5 d_ti4 d_ti3 d_ti2 d_ti1 d_ti0
 + d_tv7 d_tv6 d_tv5 d_tv4 d_tv3 d_tv2 d_tv1 d_tv0 d_cmp_out]
-+ [d_done d_fail d_cnt7 d_cnt6 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0
++ [d_done d_fail d_stage1 d_stage0 d_cnt7 d_cnt6 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0
 + d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 + d_p_rd d_p_cg d_p_wp d_p_bd d_p_id d_cmp_rst d_cmp_clk d_test] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=[{seq_vvp}] delay=1n
 
 * OUTPUT BRIDGES
-adac [d_done d_fail d_cnt7 d_cnt6 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0
+adac [d_done d_fail d_stage1 d_stage0 d_cnt7 d_cnt6 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0
 + d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 + d_p_rd d_p_cg d_p_wp d_p_bd d_p_id d_cmp_rst d_cmp_clk d_test]
-+ [DONE FAIL CNT7 CNT6 CNT5 CNT4 CNT3 CNT2 CNT1 CNT0 DAC4 DAC3 DAC2 DAC1 DAC0
++ [DONE FAIL STAGE1 STAGE0 CNT7 CNT6 CNT5 CNT4 CNT3 CNT2 CNT1 CNT0 DAC4 DAC3 DAC2 DAC1 DAC0
 + P_RD P_CG P_WP P_BD P_ID CMP_RST CMP_CLK TEST] seq_dac
 .model seq_dac dac_bridge(out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=5n t_fall=5n)
 .ends seq_cosim

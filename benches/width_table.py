@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Makes tables/t_inject.csv: the injection width, in 1 us clock cycles, that
-gives a 0.3% read-current step at the target, from typical-process runs."""
+gives a 0.3% read-current step at each target decade, from typical-process runs."""
 import concurrent.futures
 import math
 import os
@@ -15,7 +15,9 @@ STEP = 0.003
 T_PROBE = 20
 VDDA = 3.3
 VDDL = 1.8
-POINTS = [(vpp, temp, 100e-9) for vpp in (5.0, 5.25, 5.5) for temp in (-40.0, 25.0, 85.0)]
+POINTS = [(vpp, temp) for vpp in (5.0, 5.25, 5.5) for temp in (-40.0, 25.0, 85.0)]
+DECADES = [1e-9, 10e-9, 100e-9, 1e-6]
+RATE_TARGET = 100e-9
 WORKERS = 3
 WAVES = ["v(xtop.fg)"]
 
@@ -66,12 +68,18 @@ def typical_corner(folder, vpp, temp, options):
                            "SIGNOFF_VPP": str(vpp), "SIGNOFF_VDDL": str(VDDL)})
 
 
+def gm_over_i_at(volts, amps, target):
+    gate = fgbench.gate_for_current(volts, amps, target)
+    return abs(math.log(fgbench.current_at_gate(volts, amps, gate - 0.005)
+                        / fgbench.current_at_gate(volts, amps, gate + 0.005)) / 0.01)
+
+
 def rate(corner, target):
-    """FG shift per injection cycle, and d ln(I)/dVg of the read FET at the target."""
+    """FG shift per injection cycle with the FG at the target, and the read
+    curve. The servo holds the FG at the same voltage below VPP whatever the
+    charge, so one rate serves every decade."""
     volts, amps = fgbench.read_curve(corner)
     fg_start = fgbench.gate_for_current(volts, amps, target)
-    gm_over_i = abs(math.log(fgbench.current_at_gate(volts, amps, fg_start - 0.005)
-                             / fgbench.current_at_gate(volts, amps, fg_start + 0.005)) / 0.01)
     schedule = fgbench.Schedule()
     schedule.wait(3)
     before = schedule.time
@@ -85,16 +93,20 @@ def rate(corner, target):
              - measure.value_at(data["time"], data["v(xtop.fg)"], before - 0.5e-6))
     if shift >= 0:
         raise fgbench.BenchError(f"no injection seen at {corner.vpp} V, {corner.temp} C")
-    return -shift / T_PROBE, gm_over_i
+    return -shift / T_PROBE, volts, amps
 
 
 def table_point(point, options):
-    vpp, temp, target = point
+    vpp, temp = point
     work = os.path.join(fgbench.ROOT, "build", "width_table", f"{vpp}_{temp}")
     corner = typical_corner(work, vpp, temp, options)
-    per_cycle, gm_over_i = rate(corner, target)
-    cycles = max(1, min(255, round(STEP / (gm_over_i * per_cycle))))
-    return vpp, temp, target, cycles, per_cycle, gm_over_i
+    per_cycle, volts, amps = rate(corner, RATE_TARGET)
+    rows = []
+    for target in DECADES:
+        gm_over_i = gm_over_i_at(volts, amps, target)
+        cycles = max(1, min(255, round(STEP / (gm_over_i * per_cycle))))
+        rows.append((vpp, temp, target, cycles, per_cycle, gm_over_i))
+    return rows
 
 
 def main():
@@ -102,7 +114,8 @@ def main():
     try:
         options = solver_options()
         with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
-            rows = list(pool.map(table_point, POINTS, [options] * len(POINTS)))
+            rows = [row for point_rows in pool.map(table_point, POINTS, [options] * len(POINTS))
+                    for row in point_rows]
     except (fgbench.BenchError, measure.MeasureError) as error:
         fgbench.fail(str(error))
     for vpp, temp, target, cycles, per_cycle, gm_over_i in rows:

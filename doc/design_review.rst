@@ -11,8 +11,9 @@ common-gate stage, the OTA switch wells on VHI, the bias generator, level
 shifters, gate drivers and DAC unit), by a reviewer who read only the
 requirements, the plan and the list of changes, and worked the cases by hand.
 Rows Q1 to Q7 come from a review of the first circuit, made by rerunning its
-sign-off on a clean clone and by short runs beside it. Rows P1 to P5 are finds
-made here while closing those rows and drawing the core.
+sign-off on a clean clone and by short runs beside it. Rows P1 to P9 are finds
+made here while closing those rows, drawing the core, and building the staged
+sequencer and the model.
 
 .. list-table::
    :header-rows: 1
@@ -85,9 +86,13 @@ made here while closing those rows and drawing the core.
      - rst_n during injection flips every switch at once.
      - minor
      - Reset and stop leave the program state in reverse order, one clock a pair.
-       START during a run is ignored.
-     - tests/cases/seq_smoke_tb.sv checks the reverse order under reset. The
-       project's sequencer bench and reset test are not built yet and are listed.
+       START during a run is ignored. rst_n clears the run and status at once
+       through a reset synchroniser. test_en low forces the switches through
+       their output gates and clears the switch register and run control at
+       once, so they stay off when test_en returns without a clock.
+     - seq_bench (reset and rst_n stop in the middle of a fine and of a coarse
+       pulse, test_en low with the clock stopped, START during a run) and
+       seq_reset (four power-up cases from all X, unknown_outputs 0).
    * - R8
      - Cell programmed at VDDA 3.3 V and used at 3.0 or 3.6 V: FG-to-VSS
        capacitance moves IOUT by several percent.
@@ -111,17 +116,20 @@ made here while closing those rows and drawing the core.
    * - R11
      - 1 uA, ss_cold: gm/I falls and the run FAILs near 94.6%.
      - major (stretch)
-     - Width by target decade, OTA swing to VPP - 0.15 V.
-     - model_range and a 1 uA transistor run are not built yet and are listed.
+     - Width by target decade (tables/t_inject.csv holds 1 nA to 1 uA), OTA swing
+       to VPP - 0.15 V.
+     - model_range at every corner (1 uA from a fresh cell), and the 1 uA
+       transistor run from 90% at ss_cold (make program-1u).
    * - C1
      - A fresh cell (Q near 0) reads almost nothing, and 255 pulses of the table
        width move the FG by about 0.1 V, so it can never reach 100 nA. Every
        transistor row starts at 90%.
      - major
-     - Not fixed yet. A coarse stage with wide pulses to a lower code, then the table
-       width, is the planned fix. It changes the sequencer and goes through its own
-       review.
-     - Listed in signoff/pending as coarse_stage.
+     - Staged programming: coarse (code >> 1, 64 times the width), medium
+       (floor(7 code / 8), 8 times), fine (code, the table width), each stage
+       with a limit of 255 pulses.
+     - make model-ladder: a fresh cell reaches DONE at codes 8 to 31 at every
+       corner, nominal and five samples (model).
    * - C2
      - Without the tester clock, reset cannot walk the switches into the mission
        state, and flip-flops that power up at random can leave TEST or the read
@@ -130,7 +138,7 @@ made here while closing those rows and drawing the core.
      - test_en pin on the sequencer: held low, it forces every phase control, the
        comparator controls and TEST to the mission state without a clock. The
        ordered exit applies while it is high.
-     - tests/cases/seq_smoke_tb.sv (test_en low with the clock stopped). The
+     - seq_bench (test_en low with the clock stopped) and seq_reset. The
        program bench holds test_en low through reset and reads IOUT in mission mode
        before START.
    * - C3
@@ -224,9 +232,12 @@ made here while closing those rows and drawing the core.
      - Staged programming: medium code, coarse stage at the slowest rate, codes
        under 8.
      - major
-     - Not built here. The staged sequencer and the model come with the next
-       step of the plan.
-     - Listed in signoff/pending (coarse_stage, model).
+     - Medium code floor(7 code / 8); FAIL with count 0 only when no stage pulsed
+       since START; ladder of 64, 8 and 1 times the width with 255 pulses a stage.
+       The datasheet gives codes 8 to 31 and the programming time at each corner.
+     - make model-ladder (every code and corner, nominal and five samples, and
+       at 2.5 times the rate); seq_bench cases for stage skips, medium
+       overshoot and each stage's limit; the planted medium-code fault.
    * - Q7
      - i(VIOUT) alternates by 1.6% between time points after a switch step.
      - minor
@@ -271,3 +282,33 @@ made here while closing those rows and drawing the core.
        (ng_nomodcheck in the header that signoff writes), so the device is simulated
        as at the other corners.
      - dac_match at ss_cold, which runs with the check off.
+   * - P6
+     - The program bench's FG step was 280 to 290 uV a pulse at tt against a
+       converged 256 to 259 uV: its XSPICE devices make ngspice force trtol to
+       1, and the extra time points leave false charge. The drift bench, with
+       no XSPICE device, did not see it. Found by the model comparison (36
+       pulses against 33).
+     - major
+     - The program bench sets xtrtol=7: steps 257 to 259 uV, 36 pulses, and
+       about 35% less CPU time.
+     - model_pulse_count at tt; program at every corner with samples.
+   * - P7
+     - The comparator's reset charge stepped SUM less than REF because the DAC
+       and mirror outputs load SUM with about 50 fF: +127 pA of offset at tt
+       with the 100 nA timing, +43 pA with the 10 nA timing.
+     - minor
+     - 50 fF of MIM on REF: 27 pA and 9 pA.
+     - benches/cmp_offset.sp (make cmp-offset, 20 samples a corner).
+   * - P8
+     - test_en raised again with the clock stopped brought every switch control
+       back on at once, and the run went on when the clock returned.
+     - major
+     - test_en low clears the switch register and run control asynchronously.
+     - seq_bench case test_en_no_clock.
+   * - P9
+     - IOUT follows temperature strongly with the charge held: after programming
+       at 25 C, -80% at -40 C and +119% at 85 C (tt).
+     - minor
+     - None in this design. No requirement bounds it, and a trim meant for one
+       temperature is programmed at that temperature. The datasheet gives it.
+     - make temp-drift.

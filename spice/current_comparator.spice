@@ -9,12 +9,14 @@ XCV IB VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF holds VCMP while the re
 * The read and target currents meet at SUM between two cascoded sources, so
 * their difference is integrated on SUM directly. A common-gate stage would
 * need a bias current matched to a few pA, which no device pair here gives.
-XCI SUM VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 125 fF with the wiring, 0.2 nA gives 70 mV in 45 us
+XCI SUM VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 140 fF with the DAC and mirror outputs, 0.2 nA gives 65 mV in 45 us
 
 * REFERENCE HOLD
-* REF is reset by an equal switch onto an equal capacitor, so reset charge
-* and latch kickback land alike on both latch inputs.
+* REF is reset by an equal switch onto an equal capacitance, so reset charge
+* and latch kickback land alike on both latch inputs. XCHL makes up for the
+* DAC and mirror outputs that load SUM.
 XCH REF VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCHL REF VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ stands for the DAC and mirror outputs on SUM, about 50 fF
 
 * RESET SWITCHES
 XRSN SUM RST IB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -1,0 +1,87 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import fgbench  # noqa: E402
+import model  # noqa: E402
+
+
+# BISECTION
+def test_bisection_finds_a_known_threshold():
+    found = model.bisect_flip(lambda value: value > 0.3e-9, -5e-9, 5e-9, steps=20)
+    assert found == pytest.approx(0.3e-9, abs=2e-14)
+
+
+def test_bisection_finds_a_negative_threshold():
+    found = model.bisect_flip(lambda value: value > -1.2e-9, -5e-9, 5e-9, steps=20)
+    assert found == pytest.approx(-1.2e-9, abs=2e-14)
+
+
+def test_bisection_rejects_a_swapped_decision():
+    with pytest.raises(fgbench.BenchError):
+        model.bisect_flip(lambda value: value < 0.3e-9, -5e-9, 5e-9)
+
+
+def test_bisection_rejects_a_flip_outside_the_window():
+    with pytest.raises(fgbench.BenchError):
+        model.bisect_flip(lambda value: value > 6e-9, -5e-9, 5e-9)
+
+
+# INJECTION FIT
+def test_fit_recovers_edge_and_rates():
+    edge, rate, fresh_rate, width = 3e-6, 2e-5, 2.2e-5, 11
+    near = [edge + rate * width, edge + rate * width, edge + rate * 8 * width]
+    fresh = [edge + fresh_rate * 8 * width] * 2
+    assert model.fit_injection(width, near, fresh) == pytest.approx((edge, rate, fresh_rate), rel=1e-9)
+
+
+def test_fit_tells_fresh_from_near_rate():
+    near = [2.3e-4, 2.3e-4, 1.77e-3]
+    fast = model.fit_injection(11, near, [3.6e-3, 3.6e-3])[2]
+    slow = model.fit_injection(11, near, [1.8e-3, 1.8e-3])[2]
+    assert fast == pytest.approx(2 * slow, rel=0.05)
+
+
+def test_fit_rejects_a_step_of_the_wrong_sign():
+    with pytest.raises(fgbench.BenchError):
+        model.fit_injection(11, [2.3e-4, -2.3e-4, 1.77e-3], [1.8e-3, 1.8e-3])
+
+
+def test_fit_rejects_missing_steps():
+    with pytest.raises(fgbench.BenchError):
+        model.fit_injection(11, [2.3e-4, 2.3e-4], [1.8e-3, 1.8e-3])
+
+
+# INTERPOLATION
+def test_log_interpolation_between_decades():
+    points = [(1e-9, 1.0), (100e-9, 3.0)]
+    assert model.interpolate_log(points, 10e-9) == pytest.approx(2.0)
+    assert model.interpolate_log(list(reversed(points)), 10e-9) == pytest.approx(2.0)
+
+
+def test_log_interpolation_holds_the_ends():
+    points = [(1e-9, 1.0), (100e-9, 3.0)]
+    assert model.interpolate_log(points, 1e-12) == 1.0
+    assert model.interpolate_log(points, 1e-6) == 3.0
+
+
+# MODEL OUTPUT
+OUTPUT = "\n".join(f"{name} = {index + 0.5}" for index, name in enumerate(model.MODEL_FIGURES))
+
+
+def test_model_output_is_read():
+    figures = model.parse_model_output(OUTPUT)
+    assert figures["done"] == 0.5
+    assert figures["time_ms"] == len(model.MODEL_FIGURES) - 0.5
+
+
+def test_model_output_missing_a_figure_fails():
+    with pytest.raises(fgbench.BenchError):
+        model.parse_model_output(OUTPUT.replace("pulses = ", "pulse = "))
+
+
+def test_model_output_garbled_fails():
+    with pytest.raises(fgbench.BenchError):
+        model.parse_model_output(OUTPUT.replace("error_pct = ", "error_pct = x"))
