@@ -103,16 +103,18 @@ mission-supply: all
 
 # the stage ladder in the model from a fresh cell, codes 8 to 31, nominal and five samples a corner
 model-ladder: all
-	signoff sim sweeps/fgtrim_sweeps.toml model_ladder --corner tt,ss_cold,ff_hot --samples 5 -j 8 \
+	set -o pipefail; { signoff sim sweeps/fgtrim_sweeps.toml model_ladder --corner tt,ss_cold,ff_hot --samples 0 -j 8 \
+	  --out build/signoff/model_ladder_nominal && \
+	  signoff sim sweeps/fgtrim_sweeps.toml model_ladder --corner tt,ss_cold,ff_hot --samples 5 -j 8; } \
 	  | tee build/model_ladder.log
 
 # the 1 uA decade from 90% on transistors, at the corner where gm/I is lowest
 program-1u: all
-	signoff sim sweeps/fgtrim_sweeps.toml program_1u --corner ss_cold --samples 0 | tee build/program_1u.log
+	set -o pipefail; signoff sim sweeps/fgtrim_sweeps.toml program_1u --corner ss_cold --samples 0 | tee build/program_1u.log
 
 # IOUT at -40, 25 and 85 C after programming at 25 C, and the mission-mode VDDA current
 temp-drift: all
-	signoff sim sweeps/fgtrim_sweeps.toml temp_drift --corner tt --samples 0 | tee build/temp_drift.log
+	set -o pipefail; signoff sim sweeps/fgtrim_sweeps.toml temp_drift --corner tt --samples 0 | tee build/temp_drift.log
 
 # the datasheet's curves in doc/datasheet, from the runs of model-ladder
 plots:
@@ -124,7 +126,9 @@ dac-start: all
 
 # untrimmed comparator offset at the 100 nA and 10 nA verify timing, twenty mismatch samples a corner
 cmp-offset: all
-	signoff sim sweeps/fgtrim_sweeps.toml cmp_offset --corner tt,ss_cold,ff_hot --samples 20
+	set -o pipefail; { signoff sim sweeps/fgtrim_sweeps.toml cmp_offset --corner tt,ss_cold,ff_hot --samples 20 -j 6 && \
+	  signoff sim sweeps/fgtrim_sweeps.toml cmp_offset --corner tt --samples 100 -j 6 --out build/signoff/cmp_offset_100; } \
+	  | tee build/cmp_offset.log
 
 # noise of one 10 nA verify decision, estimated from .noise
 verify-noise: all

@@ -67,7 +67,7 @@ module seq_bench;
     // STAGE LADDER
     function automatic int stage_code(input int value, input int level);
         case (level)
-            0: return value >> 1;
+            0: return value >> 2;
             1: return (7 * value) / 8;
             default: return value;
         endcase

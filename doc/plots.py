@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-RUNS = os.path.join(ROOT, "build", "signoff", "fgtrim_sweeps.sim.model_ladder", "spec", "model_ladder")
+RUNS = os.path.join(ROOT, "build", "signoff", "model_ladder_nominal", "spec", "model_ladder")
 OUT = os.path.join(ROOT, "doc", "datasheet")
 CORNERS = [("ss_cold", "#1e88e5"), ("tt", "#43a047"), ("ff_hot", "#e53935")]
 VDD = {"ss_cold": 3.0, "tt": 3.3, "ff_hot": 3.6}
@@ -95,19 +95,19 @@ def main():
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
     for corner, colour in CORNERS:
         points = trace(corner)
-        target = 100e-9
-        axis.plot([point[0] for point in points], [100 * point[2] / target for point in points], color=colour,
-                  label=corner, marker=".", markersize=2, linewidth=0.8)
-    for level, name in ((50, "coarse code"), (87.5, "medium code"), (100, "target")):
+        axis.semilogy([point[0] for point in points], [1e9 * point[2] for point in points], color=colour,
+                      label=corner, marker=".", markersize=2, linewidth=0.8)
+    for level, name in ((25, "coarse code"), (87.5, "medium code"), (100, "target")):
         axis.axhline(level, color="grey", linewidth=0.8, linestyle=":")
-        axis.text(0.5, level + 1.5, name, fontsize=7, color="grey")
-    axis.set_xscale("log")
-    axis.set_ylim(0, 110)
+    axis.text(0.3, 28, "coarse code (code >> 2)", fontsize=7, color="grey")
+    axis.text(0.3, 120, "medium code and target", fontsize=7, color="grey")
+    axis.set_xlim(0, 450)
+    axis.set_ylim(1e-4, 300)
     axis.set_xlabel("time from START (ms)")
-    axis.set_ylabel("IOUT at each verify (% of 100 nA)")
+    axis.set_ylabel("IOUT at each verify (nA)")
     axis.set_title("Fresh cell to DONE, code 16 (model)", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8, loc="lower right")
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "fresh_program.png"))
 
@@ -121,10 +121,9 @@ def main():
             heights = [rows[code][index] for code in codes]
             axis.bar(codes, heights, bottom=bottom, color=colour, label=stage, width=0.8)
             bottom = [low + height for low, height in zip(bottom, heights)]
-        axis.axhline(255, color="grey", linewidth=0.8, linestyle=":")
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("code")
-    axes[0].set_ylabel("pulses to DONE from a fresh cell (model)")
+    axes[0].set_ylabel("pulses to DONE, fresh cell (model)")
     axes[0].legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "stage_ladder.png"))

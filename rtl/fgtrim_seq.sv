@@ -34,14 +34,16 @@ module fgtrim_seq (
     localparam logic [2:0] STEP_OUT  = 3'd6;
 
     // STAGE LADDER
-    // Each stage stops at its first flip. The coarse and medium widths and DAC
-    // codes are set so that a fast cell's largest step cannot carry it past the
-    // next stage's code.
+    // Each stage stops at its first flip. The widths and DAC codes are set so
+    // that a fast cell's largest step cannot carry it past the next stage's
+    // code. The coarse stage stops at a quarter of the code, because at low
+    // currents, where gm/I is highest, one coarse pulse of a fast cell can more
+    // than double the read current.
     localparam logic [1:0] COARSE = 2'd0;
     localparam logic [1:0] MEDIUM = 2'd1;
     localparam logic [1:0] FINE   = 2'd2;
-    localparam int COARSE_SHIFT = 6;          // t_inject << 6
-    localparam int MEDIUM_SHIFT = 3;          // t_inject << 3
+    localparam int COARSE_SHIFT = 6;          // t_inject << 6, to code >> 2
+    localparam int MEDIUM_SHIFT = 3;          // t_inject << 3, to 7/8 of the code
     localparam logic [7:0] COARSE_LIMIT = 8'd255;
     localparam logic [7:0] MEDIUM_LIMIT = 8'd255;
     localparam logic [7:0] FINE_LIMIT   = 8'd255;
@@ -155,7 +157,7 @@ module fgtrim_seq (
             IDLE: begin
                 if (start_edge && phase == 5'd0) begin
                     target_code_next = code;
-                    dac_code_next = code >> 1;
+                    dac_code_next = code >> 2;
                     inject_cycles_next = t_inject;
                     verify_cycles_next = t_verify;
                     stage_next = COARSE;

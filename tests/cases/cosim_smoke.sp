@@ -42,7 +42,7 @@ cstart start 0 50f
 * CELL STAND-IN
 * With p_id at 1.8 V, cacc gains 18 mV for each cycle of injection, and the
 * flip threshold is 0.1 V a DAC step plus 5 mV. Code 22 takes one coarse
-* pulse of 64 cycles (1.152 V against 1.105 V), 6 medium pulses of 8 cycles
+* pulse of 64 cycles (1.152 V against 0.505 V), 6 medium pulses of 8 cycles
 * (2.016 V against 1.905 V) and 11 fine pulses (2.214 V against 2.205 V).
 gacc 0 acc p_id 0 1u
 cacc acc 0 100p

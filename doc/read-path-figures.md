@@ -8,20 +8,22 @@ The cmp_offset testbench drives the current_comparator block with the sequencer'
 
 The offset is found by bisection inside the deck, 12 steps over ±2 nA, which resolves about 1 pA. A positive offset means that the comparator calls the read current above the target only once it exceeds the target by that much. A search in which every decision came out alike prints no figure and a line saying so. None of the runs below did that.
 
-Each corner was run with 20 mismatch samples and once without mismatch. Offsets are in pA. At the 100 nA timing, 100 pA is 0.1% of the target, and at the 10 nA timing, 100 pA is 1%.
+Each corner was run with 20 mismatch samples, and tt again with 100. Offsets are in pA. At the 100 nA timing, 100 pA is 0.1% of the target, and at the 10 nA timing, 100 pA is 1%.
 
 | Timing | Corner | No mismatch | Mean | Std dev | Least | Greatest |
 |---|---|---|---|---|---|---|
-| 100 nA, strobe at 20 us | tt | 127 | 124 | 52 | 52 | 230 (sample 8) |
-| 100 nA, strobe at 20 us | ss_cold | 111 | 110 | 53 | 43 | 226 (sample 8) |
-| 100 nA, strobe at 20 us | ff_hot | 138 | 134 | 50 | 58 | 231 (sample 8) |
-| 10 nA, strobe at 50 us | tt | 43 | 43 | 18 | 17 | 80 (sample 8) |
-| 10 nA, strobe at 50 us | ss_cold | 39 | 38 | 18 | 15 | 79 (sample 8) |
-| 10 nA, strobe at 50 us | ff_hot | 47 | 46 | 18 | 19 | 80 (sample 8) |
+| 100 nA, strobe at 20 us | tt, 100 samples | 27 | 44 | 96 | -160 | 363 |
+| 100 nA, strobe at 20 us | tt, 20 samples | 27 | 78 | 106 | -86 | 325 |
+| 100 nA, strobe at 20 us | ss_cold, 20 samples | 17 | 66 | 110 | -109 | 320 |
+| 100 nA, strobe at 20 us | ff_hot, 20 samples | 37 | 88 | 103 | -68 | 326 |
+| 10 nA, strobe at 50 us | tt, 100 samples | 9 | 15 | 34 | -55 | 126 |
+| 10 nA, strobe at 50 us | tt, 20 samples | 9 | 27 | 37 | -30 | 113 |
+| 10 nA, strobe at 50 us | ss_cold, 20 samples | 6 | 23 | 38 | -38 | 111 |
+| 10 nA, strobe at 50 us | ff_hot, 20 samples | 13 | 31 | 36 | -24 | 114 |
 
-Every one of the 60 samples has a positive offset, and the mean is close to the run without mismatch. Most of the offset is therefore systematic, and it comes from the load on SUM. The reset switches of SUM and REF are equal and inject equal charge, but SUM carries about 139 fF against about 89 fF on REF, so SUM steps less when the reset opens. With the load set to 0 fF in a local copy of the deck, the offset at tt without mismatch falls to 20 pA, and with 100 fF it rises to 236 pA. Both timings see the same charge of about 2 fC (127 pA for 16 us, 43 pA for 46 us), so the offset acts as a fixed voltage of about 15 mV at the latch input. A capacitance on REF that matches the DAC and mirror outputs would remove the systematic part.
+REF carries a 50 fF MIM capacitor that stands for the DAC and mirror outputs on SUM, so the reset switches, which are equal and inject equal charge, step both latch inputs alike. Without it the offset was systematic: +127 pA at tt without mismatch, a mean of +142 pA over 100 samples, and positive in every one of the first 20 samples. The capacitor takes the mean to +44 pA and leaves the spread about where it was (89 pA over the same 100 seeds without it). The note on the comparator's reset charge in doc/failures gives the runs. Twenty samples are too few to judge the spread, so the tt row with 100 samples is the one to use.
 
-Against the 2% overdrive of a verify the worst sample takes 12% of the 2 nA overdrive at 100 nA and 40% of the 0.2 nA overdrive at 10 nA. The comparator is simulated from its schematic, since it has no layout. The load and the input current are bench elements, not the transistor-level DAC and mirror.
+Against the 2% overdrive of a verify the worst of the 100 samples takes 18% of the 2 nA overdrive at 100 nA and 63% of the 0.2 nA overdrive at 10 nA. The comparator is simulated from its schematic, since it has no layout. The load and the input current are bench elements, not the transistor-level DAC and mirror.
 
 ## Noise of the 10 nA decision
 
@@ -41,7 +43,7 @@ A voltage source holds SUM at the comparator's own VCMP, and .noise gives the sh
 | ss_cold | 10.00 nA | 9.99 nA | 150 fF | 0.247 pA/√Hz | 0.082 pA/√Hz | 10.9 pA rms | 0.109% | 3.33 mV rms | 18.4 σ |
 | ff_hot | 10.00 nA | 9.96 nA | 127 fF | 0.207 pA/√Hz | 0.084 pA/√Hz | 10.3 pA rms | 0.103% | 3.73 mV rms | 19.4 σ |
 
-The overdrive column is 0.2 nA over the noise of one decision. At tt the white floor between 30 and 100 kHz is 0.079 pA/√Hz and gives 8.2 pA, about 60% of the variance. The rest is flicker noise, and the part below 1 Hz is left out. It acts as a slow drift of the read and target currents over a program sequence. The worst offset sample (80 pA) and six sigma of noise (63 pA) together stay below the 200 pA overdrive at every corner.
+The overdrive column is 0.2 nA over the noise of one decision. At tt the white floor between 30 and 100 kHz is 0.079 pA/√Hz and gives 8.2 pA, about 60% of the variance. The rest is flicker noise, and the part below 1 Hz is left out. It acts as a slow drift of the read and target currents over a program sequence. The worst of the 100 offset samples at tt (126 pA) and six sigma of noise (63 pA) together stay just below the 200 pA overdrive.
 
 This figure is an estimate from .noise. ngspice has no periodic noise analysis, and its devices are silent in a transient, so the verify_10n transient testbench cannot show the noise. The estimate takes the noise of the integrating operating point as stationary and the integrator as ideal. At tt SUM sees about 40 GΩ (24 pS) from the two cascoded sources, which with 139 fF gives a time constant near 6 ms, far longer than 46 us. Note the following about the estimate:
 
@@ -49,21 +51,23 @@ This figure is an estimate from .noise. ngspice has no periodic noise analysis, 
 - No poly resistor is in the path. The kit's poly resistors are used only in the OTA and the program bias, and the one bench resistor is an ideal resistor with thermal noise.
 - In weak inversion the kit's thermal noise reads low. At 10 nA and tt the read pFET alone gives 0.39 of 2qI and a mirror nFET about 0.7 of 2qI. If the five current sources in the path (read FET, mirror input and output, DAC reference and bit 4) each gave the full 2qI, the white floor would be about 0.126 pA/√Hz, the noise of one decision about 15 pA and the overdrive about 14 σ.
 - The reference current IREF enters at a pin, and its own noise is not included. The bias currents are ideal. The latch's input noise is not included either.
-- The reset samples kT/C on SUM and on REF. With 138 fF and about 89 fF that is about 0.28 mV rms at tt, under a tenth of the 3.5 mV integrated noise.
+- The reset samples kT/C on SUM and on REF. With about 138 fF on each that is about 0.24 mV rms at tt, under a tenth of the 3.5 mV integrated noise.
 - fg_cell and read_mirror come from their extracted layouts (C only), and the DAC and comparator from their schematics. With `--schematic` the noise of one decision at tt is 10.5 pA as well, on 118 fF of SUM capacitance.
 
 ## Runs
 
-Both testbenches are recorded sweeps in sweeps/fgtrim_sweeps.toml. `make cmp-offset` and `make verify-noise` build `all` and then run the commands below without `-j 2`. To stay on two cores we ran the signoff commands directly, with the cells of commit 26230f0. The run without mismatch and the schematic run wrote to a scratch folder (`--out`), so the folders under build/signoff hold the runs of the first and third rows.
+Both testbenches are recorded sweeps in sweeps/fgtrim_sweeps.toml, run by `make cmp-offset` and `make verify-noise` with the comparator's REF capacitor in place.
 
-| Command | Runs | Wall time |
-|---|---|---|
-| `signoff sim sweeps/fgtrim_sweeps.toml cmp_offset --corner tt,ss_cold,ff_hot --samples 20 -j 2` | 60 | 3 min 22 s (6 min 36 s CPU) |
-| `signoff sim sweeps/fgtrim_sweeps.toml cmp_offset --corner tt,ss_cold,ff_hot --samples 0 -j 2` | 3 | 13 s |
-| `signoff sim sweeps/fgtrim_sweeps.toml verify_noise --corner tt,ss_cold,ff_hot --samples 0 -j 2` | 3 | 5 s |
-| `signoff sim sweeps/fgtrim_sweeps.toml verify_noise --corner tt --samples 0 -j 1 --schematic` | 1 | 3 s |
+| Command | Runs |
+|---|---|
+| `signoff sim sweeps/fgtrim_sweeps.toml cmp_offset --corner tt,ss_cold,ff_hot --samples 20 -j 6` | 60 |
+| `signoff sim sweeps/fgtrim_sweeps.toml cmp_offset --corner tt --samples 100 -j 6` | 100 |
+| `signoff sim sweeps/fgtrim_sweeps.toml cmp_offset --corner tt,ss_cold,ff_hot --samples 0` | 3 |
+| `signoff sim sweeps/fgtrim_sweeps.toml verify_noise --corner tt,ss_cold,ff_hot --samples 0` | 3 |
 
-signoff sets the seed of sample N to N, so samples 1 to 20 use the same seeds at every corner. This is why sample 8 is the worst one at all three. The mismatch comes from the kit's mismatch models, and each run keeps its sample through the bisection's alterparam and reset.
+The runs without the REF capacitor (the mean of +142 pA and the 89 pA spread) used a copy of the tree with the old comparator and the same commands.
+
+signoff sets the seed of sample N to N, so samples 1 to 20 use the same seeds at every corner. So a sample's draws are alike at every corner, which is why the corners' extremes come from the same samples. The mismatch comes from the kit's mismatch models, and each run keeps its sample through the bisection's alterparam and reset.
 
 The following was not run:
 
