@@ -22,6 +22,7 @@ IREF = 100e-9
 START_FRACTION = 0.90
 T_VERIFY = {1e-9: 196, 10e-9: 46, 100e-9: 16, 1e-6: 16}   # strobe at 200, 50, 20 and 20 us
 DECADES = [1e-9, 10e-9, 100e-9, 1e-6]
+TOP = 1e-6                      # top of the range, where the injection rate is measured again
 FAST_RATE = 2.5                 # fastest sample against typical, for the stage boundaries
 BISECTION_STEPS = 11
 OFFSET_WINDOW = 0.05            # share of the target searched for the comparator's flip
@@ -194,7 +195,7 @@ def comparator_offset(corner, target, t_verify):
 
 
 # INJECTION STEP
-def injection_steps(corner, fg_start, widths, name):
+def injection_steps(corner, fg_start, widths, name, positive=True):
     """FG change at each verify strobe of a pulse train with the given widths."""
     schedule = fgbench.Schedule()
     schedule.set("test", 1)
@@ -209,39 +210,46 @@ def injection_steps(corner, fg_start, widths, name):
     data = fgbench.run_transient(corner, name, lines, fg_start, ["v(xtop.fg)"], schedule.time)
     fg = [measure.value_at(data["time"], data["v(xtop.fg)"], strobe) for strobe in strobes]
     steps = [-step for step in measure.steps(fg)]
-    if min(steps) <= 0:
+    if positive and min(steps) <= 0:
         raise fgbench.BenchError(f"a pulse did not lower the FG: steps {steps}")
     return steps
 
 
-def fit_injection(t_inject, near, fresh):
+def fit_injection(t_inject, near, fresh, high):
     """Edge step and rate a cycle from FG steps near the target at widths 1, 1
-    and 8 times t_inject, and the rate of a fresh cell from two steps of 8 times."""
+    and 8 times t_inject, and the rates of a fresh cell and of a cell at the top
+    of the range, each from two steps of 8 times."""
     long = 8 * t_inject
-    if len(near) != 3 or len(fresh) != 2 or min(near + fresh) <= 0:
-        raise fgbench.BenchError(f"injection steps garbled: near {near}, fresh {fresh}")
+    if len(near) != 3 or len(fresh) != 2 or len(high) != 2 or min(near + fresh) <= 0:
+        raise fgbench.BenchError(f"injection steps garbled: near {near}, fresh {fresh}, high {high}")
     short_step = 0.5 * (near[0] + near[1])
     rate_near = (near[2] - short_step) / (long - t_inject)
     edge = short_step - rate_near * t_inject
     rate_fresh = (0.5 * (fresh[0] + fresh[1]) - edge) / long
     if rate_near <= 0 or rate_fresh <= 0:
         raise fgbench.BenchError(f"injection rate not positive: {rate_near:g}, {rate_fresh:g} V a cycle")
-    return edge, rate_near, rate_fresh
+    # Near the top of the range the servo can run out of CG swing, so this rate
+    # may be zero; the model holds it at zero or above.
+    rate_high = max(0.0, (0.5 * (high[0] + high[1]) - edge) / long)
+    return edge, rate_near, rate_fresh, rate_high
 
 
-def injection(corner, fg_near, t_inject):
+def injection(corner, fg_near, fg_high, t_inject):
     long = 8 * t_inject
     near = injection_steps(corner, fg_near, [t_inject, t_inject, long], "model_step_near")
     fresh = injection_steps(corner, corner.vdd, [long, long], "model_step_fresh")
-    return fit_injection(t_inject, near, fresh)
+    high = injection_steps(corner, fg_high, [long, long], "model_step_high", positive=False)
+    return fit_injection(t_inject, near, fresh, high)
 
 
 # MODEL
-def write_params(path, corner, edge, rate_near, rate_fresh, fg_near, blocks, volts, amps, scale_points):
+def write_params(path, corner, injected, blocks, volts, amps, scale_points):
+    fg_near, fg_high, edge, rate_near, rate_fresh, rate_high = injected
     with open(path, "w") as handle:
         handle.write(f"# real-number model parameters written by benches/model.py from block simulations at "
                      f"{corner.name}{' sample ' + corner.seed if corner.seed else ''}\n")
         handle.write(f"step_edge {edge:.6e}\nrate_near {rate_near:.6e}\nrate_fresh {rate_fresh:.6e}\n")
+        handle.write(f"rate_high {rate_high:.6e}\nfg_high {fg_high:.6f}\n")
         handle.write(f"fg_near {fg_near:.6f}\nfg_fresh {corner.vdd:.6f}\ncmp_offset {blocks['offset']:.6e}\n")
         handle.write(f"dac_zero {blocks['zero']:.6e}\n")
         for bit, current in enumerate(blocks["bits"]):
@@ -309,12 +317,13 @@ def main_figure(corner):
     fg_start, start_current = fgbench.calibrate_gate(corner, wanted, fgbench.gate_for_current(volts, amps, wanted),
                                                      volts, amps)
     fgbench.check_calibrated(start_current, wanted)
-    scales = mission_scale(corner, volts, amps, [wanted], known={wanted: (fg_start, start_current)})
+    scales = list(mission_scale(corner, volts, amps, [wanted], known={wanted: (fg_start, start_current)}).items())
     blocks = block_parameters(corner, target)
     ratio = blocks["ratio"]
-    edge, rate_near, rate_fresh = injection(corner, fg_start, t_inject)
+    injected = injection_at(corner, volts, amps, scales, fg_start, t_inject)
+    edge, rate_near, rate_fresh = injected[2:5]
     params = os.path.join(corner.folder, "model_100n.params")
-    write_params(params, corner, edge, rate_near, rate_fresh, fg_start, blocks, volts, amps, list(scales.items()))
+    write_params(params, corner, injected, blocks, volts, amps, scales)
     image = compile_model(corner)
     model = run_model(image, params, 16, t_inject, blocks["t_verify"], target, fg=fg_start)
     if model["done"] != 1:
@@ -332,6 +341,7 @@ def main_figure(corner):
                "model_last_step_pct": model["last_step_pct"],
                "transistor_last_step_pct": transistors["last_step_pct"],
                "rate_uv_per_cycle": 1e6 * rate_near, "rate_fresh_uv_per_cycle": 1e6 * rate_fresh,
+               "rate_1u_uv_per_cycle": 1e6 * injected[5],
                "edge_step_uv": 1e6 * edge, "fine_step_uv": 1e6 * (edge + rate_near * t_inject),
                "cmp_offset_pct": 100 * blocks["offset"] / target,
                "dac16_error_pct": 100 * ((blocks["zero"] + blocks["bits"][4]) / target - 1),
@@ -340,31 +350,38 @@ def main_figure(corner):
     return figures
 
 
-def decade_params(corner, volts, amps, target, fg_near, edge, rate_near, rate_fresh, scales):
+def injection_at(corner, volts, amps, scales, fg_near, t_inject):
+    """The injection step near the target, in a fresh cell and at the top of the
+    range, with the FG voltages it was measured at."""
+    fg_high = fgbench.gate_for_current(volts, amps, TOP / interpolate_log(scales, TOP))
+    edge, rate_near, rate_fresh, rate_high = injection(corner, fg_near, fg_high, t_inject)
+    return fg_near, fg_high, edge, rate_near, rate_fresh, rate_high
+
+
+def decade_params(corner, volts, amps, target, injected, scales):
     blocks = block_parameters(corner, target)
     params = os.path.join(corner.folder, f"model_{target:g}.params")
-    write_params(params, corner, edge, rate_near, rate_fresh, fg_near, blocks, volts, amps, scales)
+    write_params(params, corner, injected, blocks, volts, amps, scales)
     return params, blocks
 
 
 def shared_blocks(corner, volts, amps, decades):
-    """Read-path scale and mirror ratio at each decade, and the injection step
-    measured near 100 nA, which the servo makes the same at every charge."""
-    scales = mission_scale(corner, volts, amps, decades)
+    """Read-path scale at each decade, and the injection step measured near
+    100 nA, in a fresh cell and at 1 uA."""
+    scales = list(mission_scale(corner, volts, amps, decades).items())
     t_inject = fgbench.width_table_row(corner)["cycles"]
-    fg_near = fgbench.gate_for_current(volts, amps, IREF / scales[IREF])
-    edge, rate_near, rate_fresh = injection(corner, fg_near, t_inject)
-    return list(scales.items()), fg_near, edge, rate_near, rate_fresh
+    fg_near = fgbench.gate_for_current(volts, amps, IREF / interpolate_log(scales, IREF))
+    return scales, injection_at(corner, volts, amps, scales, fg_near, t_inject)
 
 
 def range_figures(corner):
     volts, amps = fet_curve(corner)
-    scales, fg_near, edge, rate_near, rate_fresh = shared_blocks(corner, volts, amps, DECADES)
+    scales, injected = shared_blocks(corner, volts, amps, DECADES)
     image = compile_model(corner)
     figures = {}
     worst = 0.0
     for target in DECADES:
-        params, blocks = decade_params(corner, volts, amps, target, fg_near, edge, rate_near, rate_fresh, scales)
+        params, blocks = decade_params(corner, volts, amps, target, injected, scales)
         t_inject = fgbench.width_table_row(corner, decade=target)["cycles"]
         model = run_model(image, params, 16, t_inject, blocks["t_verify"], target)
         label = {1e-9: "1n", 10e-9: "10n", 100e-9: "100n", 1e-6: "1u"}[target]
@@ -375,14 +392,15 @@ def range_figures(corner):
         error = model["error_pct"] if model["done"] == 1 else math.copysign(100.0, model["error_pct"])
         worst = max(worst, abs(error))
     figures["worst_error_pct"] = worst
-    figures["rate_uv_per_cycle"] = 1e6 * rate_near
+    figures["rate_uv_per_cycle"] = 1e6 * injected[3]
+    figures["rate_1u_uv_per_cycle"] = 1e6 * injected[5]
     return figures
 
 
 def ladder_figures(corner):
     volts, amps = fet_curve(corner)
-    scales, fg_near, edge, rate_near, rate_fresh = shared_blocks(corner, volts, amps, [IREF])
-    params, blocks = decade_params(corner, volts, amps, IREF, fg_near, edge, rate_near, rate_fresh, scales)
+    scales, injected = shared_blocks(corner, volts, amps, [IREF])
+    params, blocks = decade_params(corner, volts, amps, IREF, injected, scales)
     t_inject = fgbench.width_table_row(corner)["cycles"]
     image = compile_model(corner)
     figures = {"codes_done": 0, "worst_error_pct": 0.0, "most_coarse": 0, "most_medium": 0, "most_fine": 0,

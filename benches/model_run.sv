@@ -80,6 +80,7 @@ module model_run;
         trim.load(params);
         trim.rate_near  = rate_scale * trim.rate_near;
         trim.rate_fresh = rate_scale * trim.rate_fresh;
+        trim.rate_high  = rate_scale * trim.rate_high;
         trim.step_edge  = rate_scale * trim.step_edge;
         if (!$value$plusargs("fg=%f", fg_start)) fg_start = trim.fg_fresh;
         trim.fg = fg_start;

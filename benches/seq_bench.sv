@@ -108,7 +108,7 @@ module seq_bench;
     endfunction
 
     // CELL
-    real rate_near, rate_fresh, step_edge;    // as loaded
+    real rate_near, rate_fresh, rate_high, step_edge;    // as loaded
 
     function automatic real read_at(input real gate);
         return trim.read_current(gate, 1'b0);
@@ -155,6 +155,7 @@ module seq_bench;
     function automatic void set_rates(input real rate, input real edge_step);
         trim.rate_near = rate;
         trim.rate_fresh = rate;
+        trim.rate_high = rate;
         trim.step_edge = edge_step;
     endfunction
 
@@ -316,6 +317,7 @@ module seq_bench;
         clear_monitor();
         trim.rate_near = rate_near;
         trim.rate_fresh = rate_fresh;
+        trim.rate_high = rate_high;
         trim.step_edge = step_edge;
         watch = 1'b1;
         cut = 1'b0;
@@ -460,6 +462,7 @@ module seq_bench;
         trim.load(params);
         rate_near = trim.rate_near;
         rate_fresh = trim.rate_fresh;
+        rate_high = trim.rate_high;
         step_edge = trim.step_edge;
         trim.fg = trim.fg_fresh;
         clear_monitor();

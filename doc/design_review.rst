@@ -289,9 +289,11 @@ sequencer and the model.
        no XSPICE device, did not see it. Found by the model comparison (36
        pulses against 33).
      - major
-     - The program bench sets xtrtol=7: steps 257 to 259 uV, 36 pulses, and
-       about 35% less CPU time.
-     - model_pulse_count at tt; program at every corner with samples.
+     - The program bench sets xtrtol=3: steps of 257.5 to 261.3 uV at tt. xtrtol=7
+       gave 257 to 259 uV but blew up a whole CI run at ff_hot sample 4 (caught
+       by the rail check).
+     - model_pulse_count at tt, which reads the difference; program at every
+       corner with samples.
    * - P7
      - The comparator's reset charge stepped SUM less than REF because the DAC
        and mirror outputs load SUM with about 50 fF: +127 pA of offset at tt

@@ -17,6 +17,8 @@ module fgtrim_model (
     real step_edge;                           // FG step of a pulse's switch edges, V
     real rate_near;                           // FG step a cycle of injection at fg_near, V
     real rate_fresh;                          // the same at fg_fresh, V
+    real rate_high;                           // the same at fg_high, V
+    real fg_high;                             // verify-state FG at the top of the range
     real fg_near;                             // verify-state FG of the rate measured near the target
     real fg_fresh;                            // verify-state FG with no stored charge
     real dac_zero;                            // DAC current at code 0, A
@@ -39,7 +41,7 @@ module fgtrim_model (
         int file, found;
         string key, comment;
         real a, b, c;
-        logic [11:0] seen;
+        logic [13:0] seen;
 
         seen = '0;
         file = $fopen(path, "r");
@@ -73,6 +75,8 @@ module fgtrim_model (
                 else if (key == "dac_bit2") begin dac_bit[2] = a; seen[9] = 1'b1; end
                 else if (key == "dac_bit3") begin dac_bit[3] = a; seen[10] = 1'b1; end
                 else if (key == "dac_bit4") begin dac_bit[4] = a; seen[11] = 1'b1; end
+                else if (key == "rate_high") begin rate_high = a; seen[12] = 1'b1; end
+                else if (key == "fg_high") begin fg_high = a; seen[13] = 1'b1; end
                 else $fatal(1, "model: unknown parameter %s in %s", key, path);
             end
         end
@@ -117,9 +121,17 @@ module fgtrim_model (
     // INJECTION RATE
     // The servo holds the FG at the same voltage below VPP whatever the charge,
     // so the rate moves only as the CG does; it is taken as linear in the FG
-    // between the fresh cell and the target.
+    // between the fresh cell, the target and the top of the range, where the
+    // CG can reach the end of its swing. Past the top it is held.
     function automatic real injection_rate(input real gate);
-        return rate_near + (rate_fresh - rate_near) * (gate - fg_near) / (fg_fresh - fg_near);
+        real rate;
+        if (gate >= fg_near)
+            rate = rate_near + (rate_fresh - rate_near) * (gate - fg_near) / (fg_fresh - fg_near);
+        else if (gate > fg_high)
+            rate = rate_near + (rate_high - rate_near) * (gate - fg_near) / (fg_high - fg_near);
+        else
+            rate = rate_high;
+        return (rate > 0.0) ? rate : 0.0;
     endfunction
 
     // INJECTION

@@ -30,28 +30,39 @@ def test_bisection_rejects_a_flip_outside_the_window():
 
 
 # INJECTION FIT
+HIGH = [1.0e-4, 1.0e-4]
+
+
 def test_fit_recovers_edge_and_rates():
-    edge, rate, fresh_rate, width = 3e-6, 2e-5, 2.2e-5, 11
+    edge, rate, fresh_rate, high_rate, width = 3e-6, 2e-5, 2.2e-5, 1e-6, 11
     near = [edge + rate * width, edge + rate * width, edge + rate * 8 * width]
     fresh = [edge + fresh_rate * 8 * width] * 2
-    assert model.fit_injection(width, near, fresh) == pytest.approx((edge, rate, fresh_rate), rel=1e-9)
+    high = [edge + high_rate * 8 * width] * 2
+    assert model.fit_injection(width, near, fresh, high) == pytest.approx((edge, rate, fresh_rate, high_rate),
+                                                                           rel=1e-9)
 
 
 def test_fit_tells_fresh_from_near_rate():
     near = [2.3e-4, 2.3e-4, 1.77e-3]
-    fast = model.fit_injection(11, near, [3.6e-3, 3.6e-3])[2]
-    slow = model.fit_injection(11, near, [1.8e-3, 1.8e-3])[2]
+    fast = model.fit_injection(11, near, [3.6e-3, 3.6e-3], HIGH)[2]
+    slow = model.fit_injection(11, near, [1.8e-3, 1.8e-3], HIGH)[2]
     assert fast == pytest.approx(2 * slow, rel=0.05)
+
+
+def test_fit_holds_a_stalled_top_at_zero():
+    assert model.fit_injection(11, [2.3e-4, 2.3e-4, 1.77e-3], [1.8e-3, 1.8e-3], [-1e-6, 0.0])[3] == 0.0
 
 
 def test_fit_rejects_a_step_of_the_wrong_sign():
     with pytest.raises(fgbench.BenchError):
-        model.fit_injection(11, [2.3e-4, -2.3e-4, 1.77e-3], [1.8e-3, 1.8e-3])
+        model.fit_injection(11, [2.3e-4, -2.3e-4, 1.77e-3], [1.8e-3, 1.8e-3], HIGH)
 
 
 def test_fit_rejects_missing_steps():
     with pytest.raises(fgbench.BenchError):
-        model.fit_injection(11, [2.3e-4, 2.3e-4], [1.8e-3, 1.8e-3])
+        model.fit_injection(11, [2.3e-4, 2.3e-4], [1.8e-3, 1.8e-3], HIGH)
+    with pytest.raises(fgbench.BenchError):
+        model.fit_injection(11, [2.3e-4, 2.3e-4, 1.77e-3], [1.8e-3, 1.8e-3], HIGH[:1])
 
 
 # INTERPOLATION

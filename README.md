@@ -89,21 +89,26 @@ Two commands do all set-up, from a clean clone:
 
 | Command | What it does |
 |---|---|
-| `make program` | builds the injection model, the sequencer and the layout, then programs the cell at the typical corner (nominal, no mismatch sample) and prints pulses, DONE and IOUT, in about 10 minutes |
-| `make test` | builds everything, runs the unit tests of the measurement code, the sequencer's Icarus smoke test, a short d_cosim deck and the level-shifter deck at ss and -40 C, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (`.ci/run` calls it) |
+| `make program` | builds the injection model, the sequencer and the layout, then programs the cell at the typical corner from 90% of the 100 nA target (nominal, no mismatch sample) and prints pulses, stage, DONE and IOUT, in about 6 minutes |
+| `make test` | builds everything, runs the unit tests of the measurement code, a short d_cosim deck and the level-shifter deck at ss and -40 C, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (`.ci/run` calls it) |
 
-The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim Icarus library, OpenVAF, Icarus Verilog 13, Yosys, Magic, netgen, KLayout, Python 3 with pytest (installed by `.ci/run`), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim Icarus library, OpenVAF, Icarus Verilog 13, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Magic, netgen, KLayout, Python 3 with pytest (installed by `.ci/run`), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on the pending list. `make plots` installs matplotlib into `build/plot-env` for the datasheet's curves.
 
 Longer sweeps are make targets whose results are recorded above or in doc/:
 
 | Target | What it runs |
 |---|---|
-| `make width-table` | remakes `tables/t_inject.csv`, the injection width by VPP and temperature, from typical-process runs |
+| `make width-table` | remakes `tables/t_inject.csv`, the injection width by VPP, temperature and target decade, from typical-process runs |
+| `make model-ladder` | the model from a fresh cell at codes 8 to 31, every corner, nominal and five samples, and at 2.5 times the rate (doc/model-ladder.md) |
+| `make program-1u` | the program bench at the 1 uA decade from 90%, ss_cold |
+| `make temp-drift` | IOUT at -40, 25 and 85 C after programming at 25 C, and the mission-mode VDDA current |
+| `make cmp-offset`, `make verify-noise` | the comparator's untrimmed offset over mismatch samples and the noise of a 10 nA decision (doc/read-path-figures.md) |
 | `make crossings` | each block's shortest bench at four corners that cross process, temperature, supply and passives (doc/crossings.md) |
 | `make program-code31` | the program bench at code 31 and ff_hot, where the CG comes nearest VPP |
 | `make program-ss-cold` | the program bench at ss_cold with five samples, the longest runs |
-| `make dac-start` | the DAC start-up and matching decks at the three corners |
-| `make layout-plots` | the layout pictures in doc/layout |
+| `make mission-supply`, `make dac-start` | IOUT against VDDA, and the DAC start-up and matching decks |
+| `make flow` | the sequencer through the OpenROAD flow, as the seq_flow bench runs it |
+| `make layout-plots`, `make plots` | the layout pictures in doc/layout and the datasheet's curves in doc/datasheet |
 
 ## Layout of the repository
 
@@ -113,35 +118,38 @@ Longer sweeps are make targets whose results are recorded above or in doc/:
 | `layout/` | `draw.tcl`, the Magic script that draws fg_cell, fg_switches and read_mirror from the kit's device generators, and `plot.py` for the pictures |
 | `models/` | `hci.va`, the OpenVAF injection device, and `fg_injection.spice`, the hook that the top level places at each FG transistor's source |
 | `rtl/` | `fgtrim_seq.sv`, the sequencer |
-| `benches/` | the benches that the sign-off configurations run, the d_cosim wrapper of the sequencer and the measurement code |
+| `model/` | `fgtrim_model.sv`, the real-number model of the cell, read path and comparator |
+| `flow/` | the OpenROAD flow configuration, constraints and the script that prints routing and slack |
+| `benches/` | the benches that the sign-off configurations run, the d_cosim wrapper of the sequencer, the model's harness and the measurement code |
 | `tables/` | the generated injection-width table |
 | `signoff/` | the sign-off configurations (the whole circuit, and one for each drawn block), the locked limits they include, and the pending list |
 | `sweeps/` | configurations of the recorded sweeps outside CI |
 | `tests/` | unit tests of the measurement code, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, notes on design failures, the recorded attempts, the crossing corners and the layout pictures |
+| `doc/` | the datasheet and its curves, the design review table, notes on design failures, the recorded attempts and sweeps, and the layout pictures |
 
 ## Operation
 
-The tester loads a code, the injection width and the verify time, then pulses START. The sequencer first verifies, and a cell already at or above its target stops with FAIL and a count of 0, since the FG cannot be lowered without erase. Otherwise each pulse walks the switches into the program state one clock a pair (read drain and DAC steering, control gate, well, bias drain, two clocks of servo settling, injector drain), injects for the loaded width, walks back in the reverse order and verifies. The first comparator flip ends the run with DONE. After 255 pulses without one, the run ends with FAIL.
+The tester loads a code, the injection width and the verify time, then pulses START. One START runs up to three stages: coarse to a quarter of the code with 64 times the width, medium to 7/8 of the code with 8 times the width, and fine to the code with the width itself. Each stage opens with a verify and ends at its first comparator flip, so a cell already past a stage's code skips it after one verify. A flip in the fine stage ends the run with DONE, or with FAIL and a count of 0 if nothing was injected since START, since the FG cannot be lowered without erase. Each stage has a limit of 255 pulses, and reaching it ends the run with FAIL and that stage shown.
 
-While programming, the well is on VPP and the OTA servoes the control gate so that the bias FET carries Vref/R_deg, which holds the FG at a fixed distance below VPP. The injector then sees the same gate voltage at every pulse, so each pulse adds about the same charge. In verify, every FG terminal is back on VDDA, exactly as in mission mode, and the read current flows through the very mirror branch that drives IOUT. Iref2, the program-bias current, runs only while the well is on VPP, so no current but the read current flows through the VDDA well switch in verify or mission mode.
+Each pulse walks the switches into the program state one clock a step (read drain and DAC steering, control gate, well, bias drain, two clocks of servo settling, injector drain), injects for the stage's width, walks back in the reverse order and verifies. While programming, the well is on VPP and the OTA servoes the control gate so that the bias FET carries Vref/R_deg, which holds the FG at a fixed distance below VPP. The injector then sees the same gate voltage at every pulse, whatever the stored charge, so each pulse of a given width adds about the same charge and one width table serves every stage. In verify, every FG terminal is back on VDDA, exactly as in mission mode, and the read current flows through the very mirror branch that drives IOUT. Iref2, the program-bias current, runs only while the well is on VPP, so no current but the read current flows through the VDDA well switch in verify or mission mode.
 
-TEST_EN low forces every phase control, the comparator controls and the mirror steering to the mission state without a clock, so the part is safe at power-up before any tester clock runs.
+TEST_EN low forces every phase control, the comparator controls and the mirror steering to the mission state without a clock, and clears the switch register and the run at once, so the part is safe at power-up before any tester clock runs and stays safe if test_en returns before the clock.
 
-The injection width comes from `tables/t_inject.csv` by VPP and temperature. At 100 nA it is 40 cycles at 5.0 V and -40 C, 11 at 5.25 V and 25 C, and 4 at 5.5 V and 85 C.
+The injection width comes from `tables/t_inject.csv` by VPP, temperature and target decade. At 100 nA it is 40 cycles at 5.0 V and -40 C, 11 at 5.25 V and 25 C, and 4 at 5.5 V and 85 C. doc/datasheet.md gives the whole procedure.
 
 ### Sequencer ports
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | in | 1 MHz tester clock |
-| rst_n | in | synchronous reset, leaves the program state in reverse order |
-| test_en | in | low forces the mission state at once |
-| start | in | rising edge starts a run, ignored during one |
+| rst_n | in | reset, asserted at once and released on a clock edge; the switches leave the program state in reverse order |
+| test_en | in | low forces the mission state at once and abandons a run |
+| start | in | rising edge starts a run, at least five clocks after rst_n is released; ignored during a run |
 | code[4:0] | in | target code, 16 gives IREF |
-| t_inject[7:0], t_verify[7:0] | in | injection and integration times in clock cycles |
+| t_inject[7:0], t_verify[7:0] | in | fine injection width and integration time in clock cycles |
 | cmp_out | in | 1 when the read current is at or above the target |
-| done, fail, count[7:0] | out | result and pulse count |
+| done, fail | out | result |
+| stage[1:0], count[7:0] | out | stage (0 coarse, 1 medium, 2 fine) and the pulses of that stage |
 | dac_code[4:0], p_rd, p_cg, p_wp, p_bd, p_id, cmp_rst, cmp_clk, test | out | to the level shifters |
 
 ## Notes on the simulations
@@ -149,6 +157,8 @@ The injection width comes from `tables/t_inject.csv` by VPP and temperature. At 
 - The injection of each FG transistor is the OpenVAF device `hci`, with the specification's equation and defaults, placed in series with the transistor's source by `fg_injection`. The drawn cell stays kit devices alone, so the extracted runs keep injection.
 - The FG has no DC path. Every bench sets its charge with `.ic` and reads the operating point's well voltage first, because the xhigh_po resistor model can settle the operating point far off the supplies. A bench whose well is not on VDDA at the start fails.
 - The FG keeps every Newton residual of the capacitive currents at each switch step, so the solver's tolerance sets a false charge per pulse. The drift bench walks the program schedule with injection off and holds that drift to 5% of the fine step. It needs reltol 3e-6 with the whole core extracted, which the sign-off configuration and the width table use.
+- Once a deck holds XSPICE devices, ngspice forces trtol to 1, and the extra time points left about 9% of a fine step of false charge in each pulse of the program bench, which the drift bench (no XSPICE device) did not show. The program bench sets `xtrtol=3`, which brings the step within about 1% of the converged one. `xtrtol=7` did as well but blew up one CI run (doc/failures/program-bench-trtol.md).
+- The model bench takes the model's parameters from block simulations at the corner: the read FET's curve, one mission-mode transient of the read path for its scale, the read mirror's SUM against IOUT, the DAC's bits, the comparator's offset by bisection, and two short transients of the program path for the injection step near the target and in a fresh cell. It then programs from the transistor bench's own 90% start and compares pulse counts.
 - The program bench rejects a record in which FG, CG or VWP leaves the supplies by more than 0.7 V, a supply node leaves its source by more than 50 mV, or one pulse's FG step is more than three times the run's median.
 - The tester clock reaches the RTL alone, so the benches drive it as a digital oscillator. Every control that reaches an analog block leaves the RTL through a bridge with 5 ns edges and passes through the level shifters' own inverters on VDDL.
 - The Icarus shim of d_cosim prints "time reversal" when ngspice rejects a time point just after a clock edge. These lines are counted (cosim_time_reversals) and not taken as a failed run. Any other error fails the bench.
