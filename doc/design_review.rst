@@ -118,14 +118,18 @@ sequencer and the model.
      - major (stretch)
      - Width by target decade (tables/t_inject.csv holds 1 nA to 1 uA), OTA swing
        to VPP - 0.15 V.
-     - model_range at every corner (1 uA from a fresh cell), and the 1 uA
-       transistor run from 90% at ss_cold (make program-1u).
+     - model_range at every corner: 1 uA from a fresh cell reaches DONE at
+       -1.0% (tt), -2.3% (ss_cold) and -0.3% (ff_hot), with the injection rate
+       at 1 uA measured at 70% of that at 100 nA (ss_cold). make program-1u
+       (transistors, ss_cold, from 85%, short of the 90% aimed at) did not reach
+       DONE within its 120-pulse window at 0.11% a pulse; the CG came within
+       7.9 mV of VPP. Still open for the 1 uA decade at ss_cold.
    * - C1
      - A fresh cell (Q near 0) reads almost nothing, and 255 pulses of the table
        width move the FG by about 0.1 V, so it can never reach 100 nA. Every
        transistor row starts at 90%.
      - major
-     - Staged programming: coarse (code >> 1, 64 times the width), medium
+     - Staged programming: coarse (code >> 2, 64 times the width), medium
        (floor(7 code / 8), 8 times), fine (code, the table width), each stage
        with a limit of 255 pulses.
      - make model-ladder: a fresh cell reaches DONE at codes 8 to 31 at every

@@ -1,6 +1,8 @@
 # kud-fgtrim
 
-kud-fgtrim is a one-time-programmable analog trim cell for SKY130. A microcontroller uses it in place of fuses to hold bias and reference trims. The trim is charge on a pFET floating gate (FG), programmed by pulsed hot-electron injection interleaved with verify until the cell's read current matches a target from a 5-bit DAC. A SystemVerilog sequencer runs the loop for a production tester, and in mission mode the same read path delivers the programmed current at IOUT. The main figure is a programmed current within ±3% of a 100 nA target.
+kud-fgtrim is a one-time-programmable analog trim cell for SKY130. A microcontroller uses it in place of fuses to hold bias and reference trims. The trim is charge on a pFET floating gate (FG), programmed by pulsed hot-electron injection interleaved with verify until the cell's read current matches a target from a 5-bit DAC. A SystemVerilog sequencer runs the loop for a production tester in up to three stages (coarse, medium and fine), so a fresh cell programs to any code from 8 to 31 in one START, and in mission mode the same read path delivers the programmed current at IOUT. The main figure is a programmed current within ±3% of a 100 nA target. A real-number SystemVerilog model of the cell, read path and comparator, with its parameters from block simulations, runs the same sequencer RTL over the whole range.
+
+The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -27,59 +29,72 @@ fg_cell, fg_switches and read_mirror are drawn in Magic (layout/draw.tcl) from t
 
 ## Results
 
-Every figure below comes from a transistor-level simulation in ngspice 45 with the sky130A models. fg_cell, fg_switches and read_mirror are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic; the "Source" column says which. Unless a row names another run, the figures come from the whole run of `.ci/run` on a clean clone of this tree (`signoff run signoff/fgtrim.toml` and the three block configurations, 26.1 minutes on 8 cores, reltol 3e-6). No figure comes from a model, which is not built yet.
+Every transistor figure below comes from ngspice 45 with the sky130A models. fg_cell, fg_switches and read_mirror are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic; the "Source" column says which, and which figures come from the model. Unless a row names another run, the figures come from one whole run of `.ci/run` on a clean clone of commit f5d86ed (`signoff run` on signoff/fgtrim.toml and the three block configurations, reltol 3e-6), with the locked limits beside the clone: every configuration ended `SIGNOFF PASS`, in 28.4 minutes of wall time on 8 cores (181 CPU minutes).
 
 | Row | Limit | Result | Corners and samples | Source | Status |
 |---|---|---|---|---|---|
-| Whole circuit programs from 90% to DONE, typical | DONE | DONE after 33 pulses | tt | extracted core | met |
-| Whole circuit programs from 90% to DONE | DONE | DONE after 30 to 35 (tt), 53 to 65 (ss_cold), 18 to 20 (ff_hot) pulses | 3 corners, nominal and 5 samples | extracted core | met |
-| Programmed error, 100 nA, VPP removed before IOUT is read | ±3% | +0.11 to +0.77% (tt), +0.04 to +0.67% (ss_cold), +0.19 to +0.64% (ff_hot) | 3 corners, nominal and 5 samples | extracted core | met |
-| Last-pulse step at 100 nA | ≤ 0.5% | 0.32% | tt | extracted core | met |
+| Whole circuit programs from 90% to DONE, typical | DONE | DONE after 35 pulses | tt | extracted core | met |
+| Whole circuit programs from 90% to DONE | DONE | DONE after 32 to 38 (tt), 54 to 72 (ss_cold), 19 to 21 (ff_hot) pulses, the coarse and medium stages skipped after one verify each | 3 corners, nominal and 5 samples | extracted core | met |
+| Programmed error, 100 nA, VPP removed before IOUT is read | ±3% | +0.12 to +0.55% (tt), +0.01 to +0.55% (ss_cold), +0.17 to +0.42% (ff_hot) | 3 corners, nominal and 5 samples | extracted core | met |
+| Last-pulse step at 100 nA | ≤ 0.5% | 0.30% | tt | extracted core | met |
 | Verify at 10 nA, ±2%, strobe 50 us after the read drain returns | 0 errors | 0 | ss_cold | extracted core | met |
-| Read disturb, 100 read phases at 85 C, 3.6 V | < 1 mV | 0.000008 mV at most (0.0005 mV before the injection-off run is subtracted) | 3 corners | extracted core | met |
+| Read disturb, 100 read phases at 85 C, 3.6 V | < 1 mV | 0.000003 mV at most (0.0005 mV before the injection-off run is subtracted) | 3 corners | extracted core | met |
 | Program-bias loop phase margin | ≥ 60° | 90.1° (tt), 96.3° (ss_cold), 87.1° (ff_hot); DC loop gain 72, 76, 65 dB | 3 corners | schematic (k = 0.9 in the deck) | met |
 | Programming current, VPP plus VDDA, whole program phase | ≤ 60 uA | 16.9 uA (peak 409 uA at a transition) | tt | extracted core | met |
-| Boot decision, strobe 100 us after the supplies settle, cell ±5%, three supply orders | 0 errors | 0; DAC current at the strobe −0.13% (tt), +0.02% (ss_cold), −0.09% (ff_hot) of settled; FG shift under 0.004 mV over the power cycle; VPP back-feed at most 0.20 uA | 3 corners | extracted core | met |
+| Model pulse count from 90%, against the transistors | ±10% | 35 against 35, 0% | tt | model against extracted core | met |
+| Boot decision, strobe 100 us after the supplies settle, cell ±5%, three supply orders | 0 errors | 0; DAC current at the strobe within 0.13% of settled | 3 corners | extracted core | met |
+| Sequencer bench around the model | 0 failures | 0 of 294 checks | RTL | RTL and model | met |
+| Reset test in Icarus | 0 unknown outputs | 0, four power-up cases from all X | RTL | RTL | met |
+| Routing on sky130_fd_sc_hd | 0 violations | 0 | flow | OpenROAD | met |
+| Worst slack with a 5% derate, slow and fast | ≥ 0 ns | +0.277 ns (ss_100C_1v60), +0.097 ns (ff_n40C_1v95) | flow | OpenROAD | met |
+| Model, fresh cell, 1 nA to 1 uA (stretch) | ±3% | 1 nA: +187% (tt), +87% (ss_cold), +276% (ff_hot); 10 nA, 100 nA and 1 uA within 2.3% | 3 corners | model | missed at 1 nA, listed |
 | Verify at 1 nA, ±5%, 200 us (stretch) | 0 errors | 1 at every corner | 3 corners | extracted core | missed, listed |
-| Model pulse count, model range | ±10%, ±3% | not built | | | pending |
-| Sequencer bench, reset test, routing and slack | | not built | | | pending |
 
 The project's own rows:
 
 | Row | Limit | Result | Corners | Source | Status |
 |---|---|---|---|---|---|
-| FG drift per program phase with injection off (solver_drift), against the fine step | ≤ 5% | 1.18% (tt), 0.88% (ss_cold), 1.85% (ff_hot) | 3 corners | extracted core | met |
-| IOUT change when VPP is removed after DONE (vpp_removal) | ≤ 0.1% | 0.019 to 0.042% | 3 corners, nominal and 5 samples | extracted core | met |
-| CG headroom, VPP less the highest CG while injecting (cg_headroom) | ≥ 0 mV | 400 to 473 mV | 3 corners, nominal and 5 samples | extracted core | met |
+| FG drift per program phase with injection off (solver_drift), against the fine step | ≤ 5% | 1.20% (tt), 0.95% (ss_cold), 1.65% (ff_hot) | 3 corners | extracted core | met |
+| IOUT change when VPP is removed after DONE (vpp_removal) | ≤ 0.1% | 0.019 to 0.034% | 3 corners | extracted core | met |
+| CG headroom, VPP less the highest CG while injecting (cg_headroom) | ≥ 0 mV | 456 to 461 mV (394 to 487 mV over the samples) | 3 corners | extracted core | met |
 | fg_cell: FG capacitance to VSS (fg_to_vss) | ≤ 0.5 fF | 0.063 fF; k 0.920 (tt), 0.940 (ss_cold), 0.903 (ff_hot) | 3 corners | extracted fg_cell | met |
 | read_mirror: SUM current within 0.2% of final after the read drain returns, 10 nA (mirror_recovery) | ≤ 5 us | 2.55 (tt), 2.05 (ss_cold), 3.10 (ff_hot) us | 3 corners | extracted read_mirror | met |
 | fg_switches: smallest break-before-make gap over the five pairs (break_before_make) | ≥ 0 ns | 3.92 (tt), 3.40 (ss_cold), 4.17 (ff_hot) ns | 3 corners | extracted fg_switches | met |
 
-The drawn blocks pass DRC (KLayout and Magic, zero errors) and LVS (netgen): fg_cell 776 um², fg_switches 4152 um², read_mirror 1141 um². The figures of the three block rows come from `signoff run signoff/CELL.toml` in the same CI run.
+The drawn blocks pass DRC (KLayout and Magic, zero errors) and LVS (netgen): fg_cell 776 um², fg_switches 4152 um², read_mirror 1141 um².
 
-Two planted faults, each a patch applied to a copy, are caught in the same run. In the layout, fg_cell's VWP shield under the FG wire is strapped to VSS instead of the read FET's guard ring: DRC and LVS still pass, and fg_to_vss reads 1.46 fF at every corner. In a circuit, the OTA's Miller capacitor is made 16 times smaller in area: the bias-loop phase margin falls to 37 to 42°.
+Four planted faults, each a patch applied to a copy, are caught in the same run:
+- Layout: fg_cell's VWP shield under the FG wire is strapped to VSS instead of the read FET's guard ring. DRC and LVS still pass, and fg_to_vss reads 1.46 fF.
+- Circuit: the OTA's Miller capacitor is made 16 times smaller in area, and the bias-loop phase margin falls to 37 to 42°.
+- Circuit, moving a figure of the model: the DAC's reference diode is drawn with 15 fingers instead of 16, so code 16 gives 6.7% more than IREF (the model takes the DAC's bits from the same block). verify_10n makes a wrong decision at ss_cold.
+- Logic: the medium code is written as code - (code >> 3). The sequencer bench fails 33 checks.
 
 ### Run time
 
-The longest program transient is ss_cold mismatch sample 1, 1022 CPU seconds (17.0 minutes), against the 20 CPU minutes aimed at. The ss_cold runs take 815 to 1022 s, the tt runs 474 to 549 s and the ff_hot runs 271 to 299 s. All are from the CI run above, where `.ci/run` took 26.1 minutes of wall time on 8 cores (197 CPU minutes). The program bench prints each run's CPU time as cpu_s. A second whole run of `.ci/run` on a clean clone, made after the benches' CPU timing was moved into one helper and with the locked limits beside the clone (the lock check passed), took 26.5 minutes of wall time and gave the same programmed errors. Its longest program transient took 1008 CPU seconds.
+The longest program transient is ss_cold mismatch sample 1, 822 CPU seconds (13.7 minutes), against the 20 CPU minutes aimed at. The ss_cold runs take 620 to 822 s, the tt runs 399 to 480 s and the ff_hot runs 210 to 262 s, and the model bench's own transistor run at tt 416 s. The program bench prints each run's CPU time as cpu_s.
 
-The first circuit took 525 CPU s at tt and 19 to 55 minutes at ss_cold, at reltol 1e-4, and CI took 63 minutes. What changed the time:
-- The DAC became one fingered stack a bit, 93 MOSFETs against 517. Together with the extracted fg_cell and reltol 5e-6, the tt run took 424 s and the ss_cold runs 689 to 855 s.
+What changed the time since the first circuit (525 CPU s at tt, 19 to 55 minutes at ss_cold, CI 63 minutes):
+- The DAC became one fingered stack a bit, 93 MOSFETs against 517.
 - reltol went from 1e-4 to 3e-6 for the drift row. On the code-31 run at ff_hot, 3e-6 costs 23% more CPU than 5e-6 (378 against 308 s).
-- `set xtrtol` was not used, since it blew up a run of the first circuit at a switch step. Gear integration was tried on the drift bench at ff_hot and gave 9.8% drift against 3.4% with the trapezoidal rule at 5e-6.
-- The number of time points at each switch step (about 120 in the first circuit) was not reduced.
+- The program bench sets `xtrtol=3` against the false charge that the forced trtol of 1 left (see the notes below). At tt it cut the run from 551 to 438 CPU s. `xtrtol=7` blew up one CI run at a switch step, as it had a run of the first circuit.
+- Gear integration was tried on the drift bench at ff_hot and gave 9.8% drift against 3.4% with the trapezoidal rule at 5e-6. The number of time points at each switch step (about 120 in the first circuit) was not reduced.
 
 ### Other recorded runs
 
 | Run | Command | Result | Source |
 |---|---|---|---|
-| Code 31 at ff_hot (target 193.75 nA) | `make program-code31` | DONE after 24 pulses, error −0.05%, CG headroom 382 mV, 378 CPU s | extracted core |
-| IOUT against VDDA after programming at 3.3 V | `make mission-supply` | IOUT −0.09 to −0.10% at 3.0 V and +0.08 to +0.09% at 3.6 V against 3.3 V, at the process and temperature of tt, ss_cold and ff_hot | extracted core |
-| Crossing corners | `make crossings` | see doc/crossings.md | schematic, fg_cell extracted (verify at 10 nA rerun with the whole core extracted) |
-| Injection width table | `make width-table` | tables/t_inject.csv, 9 points | schematic, every block |
+| Stage ladder from a fresh cell, codes 8 to 31 | `make model-ladder` | every code at DONE at every corner, nominal and 5 samples; at most 157 coarse, 113 medium and 142 fine pulses (ss_cold); programming time up to 58 ms (tt), 455 ms (ss_cold), 11.5 ms (ff_hot); at 2.5 times the rate no stage crosses the next code (doc/model-ladder.md) | model |
+| 1 uA decade from 90% at ss_cold | `make program-1u` | start at 85% (calibration short), no DONE within the 120-pulse window at 0.11% a pulse, CG within 7.9 mV of VPP, 1191 CPU s | extracted core |
+| Comparator offset, untrimmed | `make cmp-offset` | 100 nA timing: mean +44 pA, sigma 96 pA over 100 samples at tt; 10 nA timing: +15 pA, 34 pA (doc/read-path-figures.md) | schematic comparator |
+| Noise of a 10 nA decision | `make verify-noise` | 10.5 pA rms at tt, 19 sigma of the 0.2 nA overdrive (estimate from .noise) | extracted cell and mirror, schematic DAC and comparator |
+| IOUT over temperature, programmed at 25 C | `make temp-drift` | -79.6% at -40 C, +118.6% at 85 C; mission-mode VDDA current 5.30 to 5.51 uA | extracted core |
+| IOUT against VDDA after programming at 3.3 V | `make mission-supply` | IOUT -0.09 to -0.10% at 3.0 V and +0.08 to +0.09% at 3.6 V against 3.3 V, at the process and temperature of tt, ss_cold and ff_hot | extracted core |
+| Code 31 at ff_hot (target 193.75 nA) | `make program-code31` | DONE after 24 pulses, error −0.05%, CG headroom 382 mV, 378 CPU s (before the staged sequencer and xtrtol) | extracted core |
+| Crossing corners | `make crossings` | see doc/crossings.md (before the staged sequencer) | schematic, fg_cell extracted (verify at 10 nA rerun with the whole core extracted) |
+| Injection width table | `make width-table` | tables/t_inject.csv, 9 points, 4 decades each | schematic, every block |
 | DAC start-up and matching | `make dac-start` | code 16 within 0.06% of settled 100 us after VDDA settles | schematic DAC |
 
-The mission-supply bench is not a row of the specification, so the sign-off run does not run it.
+The mission-supply, temperature-drift, offset and noise benches are not rows of the specification, so the sign-off run does not run them.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints. The review of the plan and of the first circuit, with the run that covers each finding, is in doc/design_review.rst, and each design failure met on the way has a note in doc/failures/.
 

@@ -86,22 +86,48 @@ A fresh cell reaches DONE at every code from 8 to 31 at every corner in the mode
 
 | Corner | From a fresh cell, codes 8 to 31 (model) | From 90% of 100 nA (transistors) |
 |---|---|---|
-| tt | 50 to 58 ms | PROGRAM_TT |
-| ss_cold | 370 to 455 ms | PROGRAM_SS |
-| ff_hot | 10.4 to 11.4 ms | PROGRAM_FF |
+| tt | 50 to 58 ms | 32 to 38 pulses, 1.4 to 1.7 ms |
+| ss_cold | 370 to 455 ms | 54 to 72 pulses, 3.9 to 5.2 ms |
+| ff_hot | 10.4 to 11.5 ms | 19 to 21 pulses, 0.7 to 0.8 ms |
 
 ## Results
 
 Source says whether a figure comes from the model, the schematic or the extracted layout. "Extracted core" means fg_cell, fg_switches and read_mirror extracted from their layouts (capacitance only) and every other block from its schematic. The corners are tt (25 C, VDDA 3.3 V, VPP 5.25 V), ss_cold (ss, -40 C, 3.0 V, 5.0 V, high resistance and capacitance) and ff_hot (ff, 85 C, 3.6 V, 5.5 V, low resistance and capacitance). CI is `.ci/run` on a clean clone, which runs `signoff run` on every configuration.
 
-RESULTS_TABLE
+| Figure | Result | Conditions | Source | Run |
+|---|---|---|---|---|
+| Programmed error, 100 nA (limit ±3%) | +0.12 to +0.55% (tt), +0.01 to +0.55% (ss_cold), +0.17 to +0.42% (ff_hot) | from 90% of target, nominal and 5 mismatch samples a corner, VPP removed before IOUT is read | extracted core | CI, program |
+| Last-pulse step at 100 nA (limit 0.5%, tt) | 0.30% (tt nominal), 0.29 to 0.35% (tt samples), 0.51 to 0.59% (ff_hot) | share of the target | extracted core | CI, program |
+| Comparator offset, untrimmed, 100 nA verify (16 us) | mean +44 pA, sigma 96 pA (0.10% of the target), worst +363 pA | tt, 100 samples; ss_cold and ff_hot sigma 110 and 103 pA over 20 samples | schematic comparator | make cmp-offset |
+| Comparator offset, untrimmed, 10 nA verify (46 us) | mean +15 pA, sigma 34 pA (0.34% of the target), worst +126 pA | tt, 100 samples | schematic comparator | make cmp-offset |
+| Verify at 10 nA, ±2%, strobe 50 us after the read drain returns | 0 wrong decisions | ss_cold, -40 C | extracted core, schematic comparator | CI, verify_10n |
+| Verify at 1 nA, ±5%, strobe at 200 us (stretch) | 1 wrong decision at every corner (the cell above the target reads below), missed | tt, ss_cold, ff_hot | extracted core | CI, verify_1n |
+| Noise of the 10 nA verify decision (estimate from .noise) | 10.5 pA rms (0.105%), 19 sigma of the 0.2 nA overdrive (tt); 10.9 and 10.3 pA (ss_cold, ff_hot) | one 46 us integration | extracted cell and mirror, schematic DAC and comparator | make verify-noise |
+| Read disturb, 100 read phases (limit 1 mV) | at most 0.000003 mV against the run with injection off (0.0005 mV before subtracting it) | 85 C, VDDA 3.6 V, three process corners | extracted core | CI, disturb |
+| Programming current, VPP plus VDDA (limit 60 uA) | 16.9 uA (12.2 uA VPP, 4.7 uA VDDA), peak 409 uA at a switch step | tt, one program phase with its transitions | extracted core | CI, prog_current |
+| Program-bias loop phase margin (limit 60°) | 90.1° (tt), 96.3° (ss_cold), 87.1° (ff_hot); DC loop gain 72, 76, 65 dB | loop broken at the OTA output | schematic (k = 0.9 in the deck) | CI, bias_loop |
+| Coupling ratio k and FG capacitance | k 0.920 (tt), 0.940 (ss_cold), 0.903 (ff_hot); total 377, 417, 338 fF; FG to CG 347, 392, 305 fF | charge steps on the cell | extracted fg_cell | CI, fg_cell configuration |
+| FG capacitance to VSS, VPP and VHI | 0.063 fF to VSS; no capacitance to VPP or VHI, which do not reach the cell (each drawn block is extracted alone) | | extracted fg_cell | CI, fg_cell configuration |
+| IOUT change when VPP is removed after DONE | 0.019 to 0.034% | nominal, three corners | extracted core | CI, program |
+| IOUT against VDDA, programmed at 3.3 V | -0.09 to -0.10% at 3.0 V, +0.08 to +0.09% at 3.6 V | process and temperature of tt, ss_cold and ff_hot | extracted core | make mission-supply |
+| Mission-mode VDDA current | 5.38 uA (25 C), 5.30 uA (-40 C), 5.51 uA (85 C) | tt process, VDDA 3.3 V, VPP 0 V, 100 nA programmed | extracted core | make temp-drift |
+| IOUT drift over temperature, programmed at 25 C | -79.6% at -40 C, +118.6% at 85 C | tt process, VDDA 3.3 V, charge held | extracted core | make temp-drift |
+| Boot decision, strobe 100 us after the supplies settle (limit 0 errors) | 0 wrong decisions; DAC current at the strobe within 0.13% of settled | cell ±5%, VPP last, absent and first, three corners | extracted core | CI, boot |
+| Pulses to DONE from 90%, model against transistors (limit ±10%) | 35 against 35, 0% | tt | model and extracted core | CI, model |
+| Programmed error of the model from a fresh cell, code 16 (stretch ±3%) | 1 nA: +187% (tt), +87% (ss_cold), +276% (ff_hot), missed; 10 nA: +0.25, +0.04, 0.00%; 100 nA: +0.21, +0.15, +0.06%; 1 uA: -1.01, -2.29, -0.38% | the DAC's start-up assist stays on at a 1 nA reference | model | CI, model_range |
+| Programmed error of the model from a fresh cell, codes 8 to 31 | within 0.41% (tt), 0.87% (ss_cold), 0.40% (ff_hot) nominal; at most 1.29% over 5 samples a corner | every code at DONE | model | make model-ladder |
+| Sequencer bench | 0 failures of 294 checks | typical model parameters | RTL and model | CI, seq_bench |
+| Reset test | 0 unknown outputs | four power-up cases from all X | RTL | CI, seq_reset |
+| Sequencer flow | 0 routing violations; worst slack +0.277 ns (slow), +0.097 ns (fast) with a 5% derate | sky130_fd_sc_hd, 1 MHz | OpenROAD flow | CI, seq_flow |
 
 ### Notes on the results
 
 - The comparator offset is untrimmed and comes from 20 mismatch samples of the comparator alone, with its input fed by a bench current and 50 fF standing for the DAC and mirror outputs. doc/read-path-figures.md gives the method.
 - The noise of the 10 nA verify decision is an estimate from .noise of the read path at the 10 nA point, weighted for one 46 us integration. ngspice has no periodic noise analysis and its devices are silent in a transient, so no transient bench shows it.
 - The read current follows temperature strongly with the charge held, because the read FET sits at a fixed gate voltage in moderate inversion. A trim must be programmed at the temperature at which its current matters.
-- At a 1 nA reference the DAC's start-up assist stays on and code 16 gives about 2.9 times IREF at tt (model_range), so the 1 nA decade is not usable.
+- At a 1 nA reference the DAC's start-up assist stays on and code 16 gives 1.9 to 3.7 times IREF (model_range's DAC block simulations), so the 1 nA decade is not usable.
+- The 1 uA decade programs in the model at every corner, but the transistor run at ss_cold from 85% of 1 uA did not reach DONE within its 120-pulse window (0.11% a pulse, make program-1u). It is not claimed at ss_cold.
+- Every figure marked CI comes from one whole run of `.ci/run` on a clean clone of commit f5d86ed, reltol 3e-6, in which every configuration ended SIGNOFF PASS.
 
 ## Curves
 
