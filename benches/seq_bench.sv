@@ -263,8 +263,11 @@ module seq_bench;
         end
 
         if (switches[0] === 1'b0 && switches_last[0] === 1'b1) begin
+            // rst_n takes p_id back at once, up to two clocks ahead of p_bd
             if (watch && full_pulse && test_en === 1'b1 &&
-                !(spaced(fall[4], fall[3], 1) && spaced(fall[3], fall[2], 1) &&
+                !((spaced(fall[4], fall[3], 1) ||
+                   (rst_n === 1'b0 && fall[3] - fall[4] > PERIOD - 1.0 && fall[3] - fall[4] < 2 * PERIOD + 1.0)) &&
+                  spaced(fall[3], fall[2], 1) &&
                   spaced(fall[2], fall[1], 1) && spaced(fall[1], fall[0], 1)))
                 step_error($sformatf("step-out spacing %0d %0d %0d %0d clocks",
                                      clocks_between(fall[4], fall[3]), clocks_between(fall[3], fall[2]),
@@ -407,9 +410,11 @@ module seq_bench;
         check(status_clear(), $sformatf("status not cleared at once: done %b fail %b stage %0d count %0d dac_code %0d",
                                        done, fail, stage, count, dac_code));
         check({cmp_rst, cmp_clk, test} === 3'd0, "cmp_rst, cmp_clk or test high after rst_n");
+        check(p_id === 1'b0, "p_id still high at once after rst_n");
         clocks(7);
-        check(fall[4] >= asserted && fall[4] - asserted <= PERIOD, "p_id still high a clock after rst_n");
-        check(spaced(fall[4], fall[3], 1) && spaced(fall[3], fall[2], 1) &&
+        check(fall[4] >= asserted && fall[4] - asserted <= 1.0, "p_id did not fall with rst_n");
+        check(fall[3] - fall[4] >= PERIOD - 1.0 && fall[3] - fall[4] <= 2 * PERIOD + 1.0 &&
+              spaced(fall[3], fall[2], 1) &&
               spaced(fall[2], fall[1], 1) && spaced(fall[1], fall[0], 1),
               $sformatf("step-out after rst_n spaced %0d %0d %0d %0d clocks",
                         clocks_between(fall[4], fall[3]), clocks_between(fall[3], fall[2]),
@@ -643,6 +648,33 @@ module seq_bench;
         launch(16, 2, 1);
         wait_pulse(0, 1'b0);
         reset_in_pulse(0, stage_width(2, 0) / 2);
+        check_monitor();
+
+        // RESET HELD WITH THE CLOCK STOPPED
+        // The injector drain must go back at once and stay back without a clock;
+        // the other switches step out once the clock returns.
+        begin_case("reset_no_clock");
+        trim.fg = trim.fg_fresh;
+        launch(16, 2, 1);
+        wait_pulse(0, 1'b0);
+        clocks(10);
+        @(negedge clk);
+        #100 clock_on = 1'b0;
+        #200;
+        watch = 1'b0;
+        cut = 1'b1;
+        rst_n = 1'b0;
+        #1;
+        check(p_id === 1'b0, "p_id high with rst_n asserted and the clock stopped");
+        check(status_clear(), "status not cleared with rst_n asserted and the clock stopped");
+        #(10 * PERIOD);
+        check(p_id === 1'b0 && clk === 1'b0, "p_id back with rst_n held and the clock stopped");
+        clock_on = 1'b1;
+        clocks(8);
+        check(switches_off() && status_clear() && outputs_known(), "not idle once the clock returns under rst_n");
+        @(negedge clk) rst_n = 1'b1;
+        clocks(3);
+        cut = 1'b0;
         check_monitor();
 
         // TEST_EN LOW IN A PULSE WITH THE CLOCK STOPPED

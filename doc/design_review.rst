@@ -13,7 +13,12 @@ requirements, the plan and the list of changes, and worked the cases by hand.
 Rows Q1 to Q7 come from a review of the first circuit, made by rerunning its
 sign-off on a clean clone and by short runs beside it. Rows P1 to P9 are finds
 made here while closing those rows, drawing the core, and building the staged
-sequencer and the model.
+sequencer and the model. Rows N1 to N7 come from a review of the changes made
+to the plan while building the staged sequencer and the model (coarse stage to
+a quarter of the code, the reset synchroniser, test_en clearing the run, the
+comparator's REF capacitor, the width table by decade, xtrtol in the program
+bench), by a reviewer who read only the requirements, the plan and that list,
+and worked the cases by hand from the plan's own figures.
 
 .. list-table::
    :header-rows: 1
@@ -318,3 +323,69 @@ sequencer and the model.
      - None in this design. No requirement bounds it, and a trim meant for one
        temperature is programmed at that temperature. The datasheet gives it.
      - make temp-drift.
+
+   * - N1
+     - From the plan's slowest ss_cold step (0.077% a fine pulse), a fresh cell
+       needs 212 to 309 coarse pulses to a quarter of code 16, past the limit of
+       255; the 1 nA and 10 nA decades worse.
+     - blocker (as reported)
+     - Not confirmed. The width table and the current circuit step faster than
+       the first circuit: the model, with its steps from block simulations at each
+       corner and sample, needs at most 157 coarse pulses at 100 nA. At the 1 nA
+       and 10 nA decades model_range reaches DONE at ss_cold (381 and 364 pulses
+       in all, nominal); samples of those decades were not run.
+     - make model-ladder; model_range.
+   * - N2
+     - floor(7 code / 8) is 77.8% of code 9, so the fine stage of code 9 needs
+       about 275 pulses at the slowest sample.
+     - major (as reported)
+     - Not confirmed at 100 nA: code 9 takes 121 fine pulses at ss_cold, and no
+       code more than 142 over the samples. floor((7 code + 4) / 8) was not
+       tried.
+     - make model-ladder.
+   * - N3
+     - At 1 uA the read FET's Vsg takes the CG past the OTA's swing at VPP
+       - 0.15 V, so the servo point and the table's 1 uA width no longer hold,
+       and a model with a fixed rate passes falsely.
+     - major
+     - Partly. The model now takes a third injection rate from a transient at the
+       1 uA charge (70% of the 100 nA rate at ss_cold), but it does not follow the
+       servo's loss of range within a run. The 1 uA transistor run at ss_cold
+       brought the CG within 7.9 mV of VPP and did not reach DONE in its window.
+       The datasheet does not claim 1 uA at ss_cold.
+     - make program-1u; model_range.
+   * - N4
+     - xtrtol=3 is not shown to keep the program bench's false charge within 5%
+       of a fine step at the slow corner.
+     - major
+     - Checked at two corners against a transient of the same pulses at reltol
+       1e-6: tt +1% (259.5 against 256 to 259 uV), ss_cold +3.0% on average and
+       +4.1% at most (128.3 uV, 126.6 to 129.7 uV, against 124.6 uV). ff_hot was
+       not checked, and no row holds it.
+     - doc/failures (false charge in the program bench).
+   * - N5
+     - t_verify of 46 and 196 cycles puts the strobe on the 50 us and 200 us
+       limits with no margin.
+     - minor
+     - Not changed. verify_10n and verify_1n strobe 50 and 200 us after the read
+       drain returns, as the rows say; the sequencer's own strobe time against
+       the read drain was not measured.
+     - verify_10n, verify_1n.
+   * - N6
+     - rst_n held with the clock stopped in a pulse leaves the injector drain on,
+       injecting about 24 uV a microsecond into a cell that cannot be erased.
+     - minor
+     - p_id is gated by the synchronised reset, so rst_n takes the injector
+       drain back at once, the first step out; the rest step out with the clock.
+     - seq_bench cases reset_fine, reset_coarse and reset_no_clock.
+   * - N7
+     - The plan's budgets (ss_cold at most 80 pulses, 1.4 times spread, 0.5%
+       overshoot, CPU time) disagree with its own first-circuit figures, and
+       DAC mismatch at 1 nA alone nearly fills the stretch row.
+     - minor
+     - The datasheet and README give the measured figures in their place: 54 to
+       72 pulses at ss_cold, last step 0.51 to 0.59% at ff_hot, longest run
+       822 CPU s. The model takes the DAC's bits from each sample's own block
+       simulation, so its mismatch enters with samples; the 1 nA decade misses
+       for the start-up assist long before mismatch.
+     - CI; model_range.

@@ -305,11 +305,13 @@ module fgtrim_seq (
     // MISSION MODE FORCING
     // Plain AND gates so that test_en low puts every switch in the verify state
     // and the mirror on IOUT at once, even with no tester clock at power-up.
+    // Reset also takes the injector drain back at once, the first step out,
+    // so a reset held with the clock stopped cannot leave the cell injecting.
     assign p_rd    = test_en & phase[0];
     assign p_cg    = test_en & phase[1];
     assign p_wp    = test_en & phase[2];
     assign p_bd    = test_en & phase[3];
-    assign p_id    = test_en & phase[4];
+    assign p_id    = test_en & reset_n & phase[4];
     assign cmp_rst = test_en & reset_q;
     assign cmp_clk = test_en & strobe_q;
     assign test    = test_en & test_q;

@@ -64,7 +64,7 @@ A pulse steps the switches into the program state one clock a step (read drain a
 | Result | Meaning |
 |---|---|
 | done, stage 2 | the fine stage's comparator flipped after pulses in this run |
-| fail, stage 2, count 0 | nothing was injected: the cell was at or above its target |
+| fail, stage 2, count 0 | nothing was injected, because the cell was at or above its target |
 | fail, stage s, count 255 | stage s reached its pulse limit |
 | neither | the run was abandoned by rst_n or test_en low |
 
