@@ -385,7 +385,7 @@ and worked the cases by hand from the plan's own figures.
      - minor
      - The datasheet and README give the measured figures in their place: 54 to
        72 pulses at ss_cold, last step 0.51 to 0.59% at ff_hot, longest run
-       822 CPU s. The model takes the DAC's bits from each sample's own block
+       816 CPU s. The model takes the DAC's bits from each sample's own block
        simulation, so its mismatch enters with samples; the 1 nA decade misses
        for the start-up assist long before mismatch.
      - CI; model_range.

@@ -29,7 +29,7 @@ fg_cell, fg_switches and read_mirror are drawn in Magic (layout/draw.tcl) from t
 
 ## Results
 
-Every transistor figure below comes from ngspice 45 with the sky130A models. fg_cell, fg_switches and read_mirror are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic; the "Source" column says which, and which figures come from the model. Unless a row names another run, the figures come from one whole run of `.ci/run` on a clean clone of commit f5d86ed (`signoff run` on signoff/fgtrim.toml and the three block configurations, reltol 3e-6), with the locked limits beside the clone: every configuration ended `SIGNOFF PASS`, in 28.4 minutes of wall time on 8 cores (181 CPU minutes).
+Every transistor figure below comes from ngspice 45 with the sky130A models. fg_cell, fg_switches and read_mirror are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic; the "Source" column says which, and which figures come from the model. Unless a row names another run, the figures come from one whole run of `.ci/run` on a clean clone of commit bbfb974 (`signoff run` on signoff/fgtrim.toml and the three block configurations, reltol 3e-6), with the locked limits beside the clone: every configuration ended `SIGNOFF PASS`, in 26.6 minutes of wall time on 8 cores (174 CPU minutes). An earlier whole run of f5d86ed, before rst_n took the injector drain back at once, gave the same analog figures in 28.4 minutes.
 
 | Row | Limit | Result | Corners and samples | Source | Status |
 |---|---|---|---|---|---|
@@ -43,10 +43,10 @@ Every transistor figure below comes from ngspice 45 with the sky130A models. fg_
 | Programming current, VPP plus VDDA, whole program phase | ≤ 60 uA | 16.9 uA (peak 409 uA at a transition) | tt | extracted core | met |
 | Model pulse count from 90%, against the transistors | ±10% | 35 against 35, 0% | tt | model against extracted core | met |
 | Boot decision, strobe 100 us after the supplies settle, cell ±5%, three supply orders | 0 errors | 0; DAC current at the strobe within 0.13% of settled | 3 corners | extracted core | met |
-| Sequencer bench around the model | 0 failures | 0 of 294 checks | RTL | RTL and model | met |
+| Sequencer bench around the model | 0 failures | 0 of 304 checks | RTL | RTL and model | met |
 | Reset test in Icarus | 0 unknown outputs | 0, four power-up cases from all X | RTL | RTL | met |
 | Routing on sky130_fd_sc_hd | 0 violations | 0 | flow | OpenROAD | met |
-| Worst slack with a 5% derate, slow and fast | ≥ 0 ns | +0.277 ns (ss_100C_1v60), +0.097 ns (ff_n40C_1v95) | flow | OpenROAD | met |
+| Worst slack with a 5% derate, slow and fast | ≥ 0 ns | +0.619 ns (ss_100C_1v60), +0.162 ns (ff_n40C_1v95) | flow | OpenROAD | met |
 | Model, fresh cell, 1 nA to 1 uA (stretch) | ±3% | 1 nA: +187% (tt), +87% (ss_cold), +276% (ff_hot); 10 nA, 100 nA and 1 uA within 2.3% | 3 corners | model | missed at 1 nA, listed |
 | Verify at 1 nA, ±5%, 200 us (stretch) | 0 errors | 1 at every corner | 3 corners | extracted core | missed, listed |
 
@@ -71,7 +71,7 @@ Four planted faults, each a patch applied to a copy, are caught in the same run:
 
 ### Run time
 
-The longest program transient is ss_cold mismatch sample 1, 822 CPU seconds (13.7 minutes), against the 20 CPU minutes aimed at. The ss_cold runs take 620 to 822 s, the tt runs 399 to 480 s and the ff_hot runs 210 to 262 s, and the model bench's own transistor run at tt 416 s. The program bench prints each run's CPU time as cpu_s.
+The longest program transient is ss_cold mismatch sample 2, 816 CPU seconds (13.6 minutes), against the 20 CPU minutes aimed at. The ss_cold runs take 612 to 816 s, the tt runs 361 to 430 s and the ff_hot runs 212 to 234 s, and the model bench's own transistor run at tt 404 s. The program bench prints each run's CPU time as cpu_s.
 
 What changed the time since the first circuit (525 CPU s at tt, 19 to 55 minutes at ss_cold, CI 63 minutes):
 - The DAC became one fingered stack a bit, 93 MOSFETs against 517.
@@ -157,7 +157,7 @@ The injection width comes from `tables/t_inject.csv` by VPP, temperature and tar
 | Port | Direction | Function |
 |---|---|---|
 | clk | in | 1 MHz tester clock |
-| rst_n | in | reset, asserted at once and released on a clock edge; the switches leave the program state in reverse order |
+| rst_n | in | reset, asserted at once and released on a clock edge; the injector drain goes back at once and the other switches leave the program state in reverse order, one clock a step |
 | test_en | in | low forces the mission state at once and abandons a run |
 | start | in | rising edge starts a run, at least five clocks after rst_n is released; ignored during a run |
 | code[4:0] | in | target code, 16 gives IREF |

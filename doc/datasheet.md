@@ -21,7 +21,7 @@ The sequencer's pins, all on VDDL:
 | Pin | Direction | Function |
 |---|---|---|
 | clk | in | tester clock, 1 MHz |
-| rst_n | in | reset, asserted at once and released on a clock edge; the switches leave the program state in reverse order |
+| rst_n | in | reset, asserted at once and released on a clock edge; the injector drain goes back at once and the other switches leave the program state in reverse order, one clock a step |
 | test_en | in | low forces the mission state at once, with or without a clock, and abandons a run |
 | start | in | a rising edge starts a run; ignored during a run |
 | code[4:0] | in | target code |
@@ -116,9 +116,9 @@ Source says whether a figure comes from the model, the schematic or the extracte
 | Pulses to DONE from 90%, model against transistors (limit ±10%) | 35 against 35, 0% | tt | model and extracted core | CI, model |
 | Programmed error of the model from a fresh cell, code 16 (stretch ±3%) | 1 nA: +187% (tt), +87% (ss_cold), +276% (ff_hot), missed; 10 nA: +0.25, +0.04, 0.00%; 100 nA: +0.21, +0.15, +0.06%; 1 uA: -1.01, -2.29, -0.38% | the DAC's start-up assist stays on at a 1 nA reference | model | CI, model_range |
 | Programmed error of the model from a fresh cell, codes 8 to 31 | within 0.41% (tt), 0.87% (ss_cold), 0.40% (ff_hot) nominal; at most 1.29% over 5 samples a corner | every code at DONE | model | make model-ladder |
-| Sequencer bench | 0 failures of 294 checks | typical model parameters | RTL and model | CI, seq_bench |
+| Sequencer bench | 0 failures of 304 checks | typical model parameters | RTL and model | CI, seq_bench |
 | Reset test | 0 unknown outputs | four power-up cases from all X | RTL | CI, seq_reset |
-| Sequencer flow | 0 routing violations; worst slack +0.277 ns (slow), +0.097 ns (fast) with a 5% derate | sky130_fd_sc_hd, 1 MHz | OpenROAD flow | CI, seq_flow |
+| Sequencer flow | 0 routing violations; worst slack +0.619 ns (slow), +0.162 ns (fast) with a 5% derate | sky130_fd_sc_hd, 1 MHz | OpenROAD flow | CI, seq_flow |
 
 ### Notes on the results
 
@@ -127,7 +127,7 @@ Source says whether a figure comes from the model, the schematic or the extracte
 - The read current follows temperature strongly with the charge held, because the read FET sits at a fixed gate voltage in moderate inversion. A trim must be programmed at the temperature at which its current matters.
 - At a 1 nA reference the DAC's start-up assist stays on and code 16 gives 1.9 to 3.7 times IREF (model_range's DAC block simulations), so the 1 nA decade is not usable.
 - The 1 uA decade programs in the model at every corner, but the transistor run at ss_cold from 85% of 1 uA did not reach DONE within its 120-pulse window (0.11% a pulse, make program-1u). It is not claimed at ss_cold.
-- Every figure marked CI comes from one whole run of `.ci/run` on a clean clone of commit f5d86ed, reltol 3e-6, in which every configuration ended SIGNOFF PASS.
+- Every figure marked CI comes from one whole run of `.ci/run` on a clean clone of commit bbfb974, reltol 3e-6, in which every configuration ended SIGNOFF PASS.
 
 ## Curves
 
