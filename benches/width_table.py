@@ -2,7 +2,6 @@
 """Makes tables/t_inject.csv: the injection width, in 1 us clock cycles, that
 gives a 0.3% read-current step at each target decade, from typical-process runs."""
 import concurrent.futures
-import math
 import os
 import sys
 import tomllib
@@ -68,12 +67,6 @@ def typical_corner(folder, vpp, temp, options):
                            "SIGNOFF_VPP": str(vpp), "SIGNOFF_VDDL": str(VDDL)})
 
 
-def gm_over_i_at(volts, amps, target):
-    gate = fgbench.gate_for_current(volts, amps, target)
-    return abs(math.log(fgbench.current_at_gate(volts, amps, gate - 0.005)
-                        / fgbench.current_at_gate(volts, amps, gate + 0.005)) / 0.01)
-
-
 def rate(corner, target):
     """FG shift per injection cycle with the FG at the target, and the read
     curve. The servo holds the FG at the same voltage below VPP whatever the
@@ -103,7 +96,7 @@ def table_point(point, options):
     per_cycle, volts, amps = rate(corner, RATE_TARGET)
     rows = []
     for target in DECADES:
-        gm_over_i = gm_over_i_at(volts, amps, target)
+        gm_over_i = fgbench.gm_over_i(volts, amps, fgbench.gate_for_current(volts, amps, target))
         cycles = max(1, min(255, round(STEP / (gm_over_i * per_cycle))))
         rows.append((vpp, temp, target, cycles, per_cycle, gm_over_i))
     return rows
