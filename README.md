@@ -29,7 +29,7 @@ fg_cell, fg_switches and read_mirror are drawn in Magic (layout/draw.tcl) from t
 
 ## Results
 
-Every transistor figure below comes from ngspice 45 with the sky130A models. fg_cell, fg_switches and read_mirror are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic; the "Source" column says which, and which figures come from the model. Unless a row names another run, the figures come from one whole run of `.ci/run` on a clean clone of commit bbfb974 (`signoff run` on signoff/fgtrim.toml and the three block configurations, reltol 3e-6), with the locked limits beside the clone: every configuration ended `SIGNOFF PASS`, in 26.6 minutes of wall time on 8 cores (174 CPU minutes). An earlier whole run of f5d86ed, before rst_n took the injector drain back at once, gave the same analog figures in 28.4 minutes.
+Every transistor figure below comes from ngspice 45 with the sky130A models. fg_cell, fg_switches and read_mirror are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic; the "Source" column says which, and which figures come from the model. Unless a row names another run, the figures come from one whole run of `.ci/run` on a clean clone of commit bbfb974 (`signoff run` on signoff/fgtrim.toml and the three block configurations, reltol 3e-6), with the locked limits beside the clone: every configuration ended `SIGNOFF PASS`, in 26.6 minutes of wall time on 8 cores (174 CPU minutes). A whole run of f8d0e60 (which changes only the width-table script) passed as well in 26.6 minutes, and an earlier run of f5d86ed, before rst_n took the injector drain back at once, gave the same analog figures in 28.4 minutes.
 
 | Row | Limit | Result | Corners and samples | Source | Status |
 |---|---|---|---|---|---|
