@@ -47,7 +47,11 @@ smoke: all
 	@grep -q '^done = 1$$' build/smoke/cosim_smoke.log && grep -q '^pulses = 11$$' build/smoke/cosim_smoke.log \
 	  && grep -q '^stage = 2$$' build/smoke/cosim_smoke.log
 	cd build/smoke && ROOT=$(CURDIR) ngspice -b $(CURDIR)/tests/cases/level_shifter_ss_cold.sp > level_shifter.log 2>&1
-	@test $$(grep -c '^out_at_powerup *= *[0-9.e+-]*e-0[0-9]' build/smoke/level_shifter.log) -eq 2
+	@grep -E '^(out_at_powerup|rise_s|fall_s) *=' build/smoke/level_shifter.log
+	@awk '$$3 !~ /^[-+0-9.eE]+$$/ { next } \
+	  /^out_at_powerup *=/ { low += $$3 < 0.1; powerup++ } \
+	  /^(rise_s|fall_s) *=/ { fast += $$3 > 0 && $$3 <= 200e-9; edges++ } \
+	  END { exit !(powerup == 2 && low == 2 && edges == 4 && fast == 4) }' build/smoke/level_shifter.log
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

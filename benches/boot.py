@@ -2,14 +2,16 @@
 """Boot: the part powers down from a programmed state and up again in three
 supply orders, and the latch is strobed 100 us after the supplies settle, with
 the cell 5% above and 5% below the target. Also gives the DAC current at the
-strobe against its settled value, the FG shift over the power cycle and the
-current pushed back into the program pin."""
+strobe against its settled value, the FG shift over the power cycle, the
+current pushed back into the program pin, and the FG shift when VDDL alone
+drops in the middle of a fine pulse."""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fgbench  # noqa: E402
 import measure  # noqa: E402
+import vddl_loss  # noqa: E402
 
 TARGET = 100e-9
 OVERDRIVE = 0.05
@@ -120,12 +122,27 @@ def main():
                 print(f"{label}_dac_strobe_na = {1e9 * at_strobe:.6g}")
                 print(f"{label}_dac_settled_na = {1e9 * settled:.6g}")
             print(f"{order}_vpp_backfeed_ua = {1e6 * backfeed:.6g}")
+
+        # VDDL DROP IN A FINE PULSE
+        # VPP and VDDA stay; the shift is taken against the pulse ended in order
+        row = fgbench.width_table_row(corner)
+        fine_step = row["cycles"] * row["fg_uv_per_cycle"] * 1e-6
+        fg = fgbench.gate_for_current(volts, amps, vddl_loss.START_FRACTION * TARGET)
+        drop_steps, drop_settled, drop_mission, drop_cpu = vddl_loss.lost_logic(
+            corner, fg, row["cycles"], fine_step, "vddl_drop")
     except (fgbench.BenchError, measure.MeasureError) as error:
         fgbench.fail(str(error))
     print(f"fg_shift_mv = {1000 * worst_shift:.6g}")
     print(f"vpp_backfeed_ua = {1e6 * worst_backfeed:.6g}")
     print(f"dac_strobe_error_pct = {worst_dac:.6g}")
     print(f"cpu_s = {worst_cpu:.4g}")
+    if drop_settled is None:
+        print("vddl_drop: switch gates never return to the mission state", file=sys.stderr)
+    else:
+        print(f"vddl_drop_switch_off_us = {1e6 * drop_settled:.6g}")
+    print(f"vddl_drop_mission_at_end = {int(drop_mission)}")
+    print(f"vddl_drop_fg_shift_steps = {abs(drop_steps):.6g}")
+    print(f"vddl_drop_cpu_s = {drop_cpu:.4g}")
     print(f"errors = {errors}")
 
 

@@ -16,7 +16,7 @@ XSW VPP VDDA VHI VSS VWP DI DB NS DR RDC CG CGO
 * PROGRAM BIAS SERVO
 XPB VWP NS VREF VSS prog_bias
 XOTA VREF NS CGO BDB_H BD_H IB_OTA VPP VHI VSS ota
-XBG IBIAS IB_OTA IB_MIR IB_CMP IB_DAC VREF WP_H VDDA VSS bias_gen
+XBG IBIAS IB_OTA IB_MIR IB_CMP IB_DAC VREF WP_H VDDA VSS VHI VDDL VDDL_LOST bias_gen
 
 * READ PATH
 XRM RDC MIN SUM IOUT TEST_A TESTB_A IB_MIR VDDA VSS read_mirror
@@ -24,22 +24,22 @@ XDAC IREF B0 B0B B1 B1B B2 B2B B3 B3B B4 B4B PARK PARKB SUM MIN IB_DAC VDDA VSS 
 XCMP SUM RST_A RSTB_A CLK_A CLKB_A CMP_OUT IB_CMP VDDA VDDL VSS current_comparator
 
 * LEVEL SHIFTERS TO VHI
-XLRDH P_RD RD_H RDB_H VDDL VHI VSS level_shifter
-XLCGH P_CG CG_H CGB_H VDDL VHI VSS level_shifter
-XLWPH P_WP WP_H WPB_H VDDL VHI VSS level_shifter
-XLBDH P_BD BD_H BDB_H VDDL VHI VSS level_shifter
-XLIDH P_ID ID_H IDB_H VDDL VHI VSS level_shifter
+XLRDH P_RD RD_H RDB_H VDDL VHI VSS VDDL_LOST level_shifter
+XLCGH P_CG CG_H CGB_H VDDL VHI VSS VDDL_LOST level_shifter
+XLWPH P_WP WP_H WPB_H VDDL VHI VSS VDDL_LOST level_shifter
+XLBDH P_BD BD_H BDB_H VDDL VHI VSS VDDL_LOST level_shifter
+XLIDH P_ID ID_H IDB_H VDDL VHI VSS VDDL_LOST level_shifter
 
 * LEVEL SHIFTERS TO VDDA
-XLRDA P_RD PARK PARKB VDDL VDDA VSS level_shifter
-XLTST TEST TEST_A TESTB_A VDDL VDDA VSS level_shifter
-XLRST CMP_RST RST_A RSTB_A VDDL VDDA VSS level_shifter
-XLCLK CMP_CLK CLK_A CLKB_A VDDL VDDA VSS level_shifter
-XLC0 CODE0 B0 B0B VDDL VDDA VSS level_shifter
-XLC1 CODE1 B1 B1B VDDL VDDA VSS level_shifter
-XLC2 CODE2 B2 B2B VDDL VDDA VSS level_shifter
-XLC3 CODE3 B3 B3B VDDL VDDA VSS level_shifter
-XLC4 CODE4 B4 B4B VDDL VDDA VSS level_shifter
+XLRDA P_RD PARK PARKB VDDL VDDA VSS VDDL_LOST level_shifter
+XLTST TEST TEST_A TESTB_A VDDL VDDA VSS VDDL_LOST level_shifter
+XLRST CMP_RST RST_A RSTB_A VDDL VDDA VSS VDDL_LOST level_shifter
+XLCLK CMP_CLK CLK_A CLKB_A VDDL VDDA VSS VDDL_LOST level_shifter
+XLC0 CODE0 B0 B0B VDDL VDDA VSS VDDL_LOST level_shifter
+XLC1 CODE1 B1 B1B VDDL VDDA VSS VDDL_LOST level_shifter
+XLC2 CODE2 B2 B2B VDDL VDDA VSS VDDL_LOST level_shifter
+XLC3 CODE3 B3 B3B VDDL VDDA VSS VDDL_LOST level_shifter
+XLC4 CODE4 B4 B4B VDDL VDDA VSS VDDL_LOST level_shifter
 
 * WIRE LOADS BETWEEN BLOCKS
 CWIRE_SUM SUM VSS 5f
@@ -47,4 +47,5 @@ CWIRE_MIN MIN VSS 5f
 CWIRE_RDC RDC VSS 5f
 CWIRE_CG CG VSS 5f
 CWIRE_VREF VREF VSS 5f
+CWIRE_VDDL_LOST VDDL_LOST VSS 30f
 .ends fgtrim
