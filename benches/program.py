@@ -34,7 +34,7 @@ def tester_lines(corner, code, t_inject, t_verify, iref=IREF):
         "* SUPPLIES AND REFERENCES",
         "VDDA vdda 0 {vdd}",
         "VDDL vddl 0 {vddl}",
-        "BVPP vpp_src 0 V={vpp}/(1+exp((v(tdly)-0.5*{vddl})/0.02))",
+        "BVPP vpp_src 0 V={vpp}/(1+exp((v(tdly)-0.5*{vddl})/0.02)) + {vdd}/(1+exp((0.5*{vddl}-v(ttie))/0.02))",
         "RVPP vpp_src vpp 100",
         "CVPP vpp 0 100p",
         f"IIREF iref 0 {iref:.6g}",
@@ -54,9 +54,11 @@ def tester_lines(corner, code, t_inject, t_verify, iref=IREF):
         "RTEN ten_src test_en 1k",
         "VSTART start_src 0 pwl(0 0 12.2u 0 12.21u {vddl} 14.2u {vddl} 14.21u 0)",
         "RSTART start_src start 1k",
-        "* tester removes VPP some 14 us after DONE",
+        "* tester removes VPP some 14 us after DONE, then ties it to VDDA some 45 us after DONE",
         "RTD done tdly 10k",
         "CTD tdly 0 2n",
+        "RTIE done ttie 10k",
+        "CTIE ttie 0 6.5n",
     ] + bits("c", code, 5) + bits("ti", t_inject, 8) + bits("tv", t_verify, 8)
 
 
@@ -94,7 +96,7 @@ def program_deck(corner, code, fg_start, t_inject, iref=IREF):
               f"tran 50n {t_cap:.6e} 0 500n",
               "let tnow = time[length(time)-1]",
               f"if tnow < {t_cap - 1e-6:.6e}",
-              "  let tend = tnow + 40e-6",
+              "  let tend = tnow + 80e-6",
               "  delete all",
               "  stop when time > $&tend",
               "  resume",
@@ -103,6 +105,13 @@ def program_deck(corner, code, fg_start, t_inject, iref=IREF):
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def points_per_pulse(times, pulses):
+    """Accepted time points of the whole record over the injection pulses."""
+    if pulses < 1:
+        raise fgbench.BenchError("no injection pulse to share the time points")
+    return len(times) / pulses
 
 
 def analyse(corner, target, data, volts, amps, t_inject):
@@ -145,6 +154,9 @@ def analyse(corner, target, data, volts, amps, t_inject):
     figures["iout_na"] = 1e9 * final
     figures["error_pct"] = measure.percent_error(final, target)
     figures["vpp_removal_pct"] = 100 * abs(final / (1e-9 * figures["iout_vpp_on_na"]) - 1)
+    tied = measure.mean_between(t, iout, t_done + 70e-6, t_done + 76e-6)
+    figures["iout_vpp_tied_na"] = 1e9 * tied
+    figures["vpp_tied_pct"] = abs(measure.percent_error(tied, final))
     if len(strobes) < 2:
         raise fgbench.BenchError("fewer than two verify strobes before DONE")
     fg_at_strobes = [measure.value_at(t, data["v(xtop.fg)"], strobe) for strobe in strobes]
@@ -156,6 +168,7 @@ def analyse(corner, target, data, volts, amps, t_inject):
     if count != len(inject_edges):
         raise fgbench.BenchError(f"count {count} disagrees with {len(inject_edges)} injection pulses")
     figures["sim_ms"] = 1000 * t[-1]
+    figures["points_per_pulse"] = points_per_pulse(t, count)
     return figures
 
 

@@ -161,3 +161,10 @@ def test_calibration_check_passes_near_target_and_fails_far():
     for wrong in (263e-9, 50e-9, 0.6e-9, -100e-9, float("nan")):
         with pytest.raises(fgbench.BenchError):
             fgbench.check_calibrated(wrong, 100e-9)
+
+
+def test_points_per_pulse():
+    assert program.points_per_pulse([0.0] * 120, 4) == pytest.approx(30.0)
+    assert program.points_per_pulse([0.0] * 120, 40) == pytest.approx(3.0)
+    with pytest.raises(fgbench.BenchError):
+        program.points_per_pulse([0.0] * 120, 0)
