@@ -22,7 +22,7 @@ tran 50n 400u 0 200n
 * strobe 100 us after VDDA settles, as in the boot bench
 meas tran dac_strobe find i(VOUT) at=120u
 meas tran dac_settled avg i(VOUT) from=380u to=400u
-meas tran kick_peak_v max v(xdac.kick) from=10u to=120u
+meas tran kick_peak_v max v(xdac.xassist.kick) from=10u to=120u
 let start_error_pct = 100 * (dac_strobe / dac_settled - 1)
 let dac_settled_na = 1e9 * dac_settled
 print start_error_pct dac_settled_na

@@ -96,33 +96,63 @@ def interpolate_log(points, current):
 
 
 # TARGET DAC
+DAC_CODES = (0, 1, 2, 4, 8, 16)
+
+
 def dac_bits(corner, iref, vsum):
-    """Output current of each bit alone, from the DAC block with its reference."""
+    """Zero and the output current of each bit alone, from the DAC block with
+    its reference. Code 16 comes from the fingered DAC of the top level and the
+    bits' shares from single-finger stacks (spice/target_dac_unit.spice)."""
     lines = fgbench.deck_head(corner, "target DAC bits") + [
+        f".include {fgbench.ROOT}/spice/target_dac_unit.spice",
         ".param code=1",
         "VDDA vdda 0 {vdd}",
         f"IIREF iref 0 {iref:.6e}",
+        f"IIREFU irefu 0 {iref:.6e}",
         "IIB ib 0 100n",
+        "IIBU ibu 0 100n",
         f"VOUT out 0 {vsum:.4f}",
         f"VMIN min 0 {vsum:.4f}",
+        f"VOUTU outu 0 {vsum:.4f}",
+        f"VMINU minu 0 {vsum:.4f}",
         "VPARK park 0 0",
         "VPARKB parkb 0 {vdd}"]
     for bit in range(5):
         weight = 1 << bit
         lines += [f"VB{bit} b{bit} 0 {{vdd*(floor(code/{weight}) - 2*floor(code/{2 * weight}))}}",
                   f"VB{bit}B b{bit}b 0 {{vdd - vdd*(floor(code/{weight}) - 2*floor(code/{2 * weight}))}}"]
-    lines += ["XDAC iref b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b park parkb out min ib vdda 0 target_dac",
+    codes = " b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b park parkb"
+    lines += [f"XDAC iref{codes} out min ib vdda 0 target_dac",
+              f"XUNIT irefu{codes} outu minu ibu vdda 0 target_dac_unit",
               ".control"]
-    for code in (0, 1, 2, 4, 8, 16):
-        lines += [f"alterparam code={code}", "reset", "op", f"let code{code} = i(VOUT)", f"print code{code}"]
+    for code in DAC_CODES:
+        lines += [f"alterparam code={code}", "reset", "op", f"let code{code} = i(VOUT)",
+                  f"let unit{code} = i(VOUTU)", f"print code{code} unit{code}"]
     lines += [".endc", ".end"]
     log = fgbench.run_ngspice("\n".join(lines) + "\n", "model_dac", corner.folder)
-    found = fgbench.values(log, [f"code{code}" for code in (0, 1, 2, 4, 8, 16)])
-    sign = 1.0 if found["code16"] > 0 else -1.0
-    zero = sign * found["code0"]
-    bits = [sign * found[f"code{1 << bit}"] - zero for bit in range(5)]
-    # Binary weights are checked against bit 4 alone; the scale itself is a
-    # figure (the start-up assist adds to every bit at a 1 nA reference).
+    found = fgbench.values(log, [f"{kind}{code}" for kind in ("code", "unit") for code in DAC_CODES])
+    fingered = {code: found[f"code{code}"] for code in DAC_CODES}
+    unit = {code: found[f"unit{code}"] for code in DAC_CODES}
+    return scale_bits(fingered, unit)
+
+
+def scale_bits(fingered, unit):
+    """Zero and bit currents for the model, from code currents of the fingered
+    DAC (codes 0 and 16) and of the single-finger DAC (codes 0 and every bit
+    alone). Each bit keeps its share of the single-finger bit 4 and is scaled
+    to the fingered bit 4."""
+    try:
+        sign = 1.0 if fingered[16] > 0 else -1.0
+        zero = sign * fingered[0]
+        top = sign * fingered[16] - zero
+        unit_zero = sign * unit[0]
+        shares = [sign * unit[1 << bit] - unit_zero for bit in range(5)]
+    except KeyError as missing:
+        raise fgbench.BenchError(f"DAC code {missing.args[0]} was not simulated")
+    if top <= 0 or shares[4] <= 0:
+        raise fgbench.BenchError(f"DAC bit 4 gives {top:g} A fingered and {shares[4]:g} A on single fingers")
+    bits = [share * top / shares[4] for share in shares]
+    # Binary weights are checked against bit 4 alone; the scale itself is a figure.
     for bit, current in enumerate(bits):
         if not 0.8 < current * (1 << (4 - bit)) / bits[4] < 1.2:
             raise fgbench.BenchError(f"DAC bit {bit} gives {current:g} A against {bits[4]:g} A for bit 4")

@@ -96,3 +96,38 @@ def test_model_output_missing_a_figure_fails():
 def test_model_output_garbled_fails():
     with pytest.raises(fgbench.BenchError):
         model.parse_model_output(OUTPUT.replace("error_pct = ", "error_pct = x"))
+
+
+# DAC BITS
+UNIT = {0: 1e-12, 1: 6.25e-9 + 1e-12, 2: 12.5e-9 + 1e-12, 4: 25e-9 + 1e-12, 8: 50e-9 + 1e-12, 16: 100e-9 + 1e-12}
+
+
+def test_bits_take_the_fingered_scale_and_the_unit_shares():
+    zero, bits = model.scale_bits({0: 2e-12, 16: 106.7e-9 + 2e-12}, UNIT)
+    assert zero == pytest.approx(2e-12)
+    assert bits[4] == pytest.approx(106.7e-9)
+    assert bits[0] == pytest.approx(106.7e-9 / 16)
+    assert bits[3] == pytest.approx(106.7e-9 / 2)
+
+
+def test_bits_read_negative_currents_as_sourced():
+    zero, bits = model.scale_bits({0: -2e-12, 16: -100e-9 - 2e-12}, {code: -value for code, value in UNIT.items()})
+    assert zero == pytest.approx(2e-12)
+    assert bits[1] == pytest.approx(12.5e-9)
+
+
+def test_bits_keep_a_unit_error_of_bit_0():
+    unit = {**UNIT, 1: 6.25e-9 * 1.03 + 1e-12}
+    _, bits = model.scale_bits({0: 0.0, 16: 100e-9}, unit)
+    assert bits[0] / (bits[4] / 16) == pytest.approx(1.03)
+
+
+def test_bits_missing_a_code_fail():
+    unit = {code: value for code, value in UNIT.items() if code != 8}
+    with pytest.raises(fgbench.BenchError):
+        model.scale_bits({0: 0.0, 16: 100e-9}, unit)
+
+
+def test_bits_out_of_weight_fail():
+    with pytest.raises(fgbench.BenchError):
+        model.scale_bits({0: 0.0, 16: 100e-9}, {**UNIT, 2: 25e-9})

@@ -26,11 +26,11 @@ Each figure comes from one nominal run (no mismatch sample) of `signoff sim swee
 | boot | largest FG shift | none | 0.002 mV | 0.002 mV | 0.002 mV | 0.001 mV |
 | boot | VPP back-feed | none | 0.15 uA | 0.09 uA | 0.11 uA | 0.12 uA |
 | verify_10n | wrong decisions, ±2%, strobe at 50 us | verify_10n, 0 (set at ss_cold) | 0 | 0 | 0 | 0 |
-| dac_match | code 16 against the reference | none | +0.010% | -0.039% | +0.000% | -0.035% |
-| dac_match | code 1, code 8, code 31 | none | +3.4%, +0.23%, +0.38% | -3.7%, -0.28%, -0.32% | +3.4%, +0.22%, +0.37% | -3.7%, -0.28%, -0.31% |
-| dac_match | unit gm/I | none | 4.8 /V | 4.1 /V | 4.8 /V | 4.1 /V |
-| dac_match | start-up assist leakage | none | 2.1 pA | 10.1 pA | 1.5 pA | 11.2 pA |
-| dac_start | code 16 at 100 us against settled | none | -0.06% | -0.09% | -0.07% | -0.09% |
+| dac_match | code 16 against the reference (fingered DAC) | none | +0.010% | -0.002% | +0.000% | +0.002% |
+| dac_match | code 1, code 8, code 31 (single-finger DAC) | none | -0.12%, +0.02%, +0.03% | -0.16%, -0.00%, +0.01% | -0.14%, -0.00%, +0.01% | -0.15%, +0.01%, +0.02% |
+| dac_match | unit gm/I (single-finger DAC) | none | 4.8 /V | 4.1 /V | 4.8 /V | 4.1 /V |
+| dac_match | start-up assist leakage | none | 2.1 pA | 4.6 pA | 1.5 pA | 5.2 pA |
+| dac_start | code 16 at 100 us against settled | none | -0.04% | -0.04% | -0.08% | +0.07% |
 | level shifter deck | rise and fall delay | none | 3.2 to 3.7 ns, 2.4 to 2.5 ns | not run | 3.0 to 3.4 ns, 2.4 to 2.5 ns | not run |
 | level shifter deck | output at power-up | none | 10 to 12 nV (verify state) | not run | 10 to 12 nV (verify state) | not run |
 | program | DONE from 90% of 100 nA | program_every_corner, DONE | 1 (45 pulses of 4 cycles) | 1 (20 pulses of 33 cycles) | not run | not run |
@@ -41,7 +41,9 @@ Each figure comes from one nominal run (no mismatch sample) of `signoff sim swee
 
 A row set at one corner (tt or ss_cold) binds nowhere else, so its limit is only a yardstick at these corners. The program runs took 597 s (ss_cold_high_supply) and 255 s (ff_hot_low_supply) of CPU time. Every other run took under a minute.
 
-The loop and DAC figures stay inside the spread of the sign-off corners. Run the same way from the same tree, bias_loop gives a phase margin of 90.2° (tt), 96.4° (ss_cold) and 87.2° (ff_hot), with a DC loop gain of 72.2, 76.0 and 65.2 dB, so the lowest gain is still at ff_hot. dac_match gives exactly the same figures at ss_cold as at ss_cold_rc_low, and at ff_hot as at ff_hot_rc_high, because the DAC has no passives that matter at DC. Its code errors (+3.4% and -3.7% at code 1) follow process, as the note "Single-finger DAC stacks missed code 1 by 44%" explains.
+The loop figures stay inside the spread of the sign-off corners. Run the same way from the same tree, bias_loop gives a phase margin of 90.2° (tt), 96.4° (ss_cold) and 87.2° (ff_hot), with a DC loop gain of 72.2, 76.0 and 65.2 dB, so the lowest gain is still at ff_hot.
+
+The DAC rows come from the schematic DAC after the change that made its assist act only while the gate line falls and gave the bit switches L=4 (see the note "DAC start-up assist held on at a 1 nA reference"). Code 16 and the assist leakage are read from the fingered DAC of the top level, and the other codes and the unit gm/I from the single-finger DAC of the block benches (see the note "DAC code errors at the corners came from the model's width scaling"). The fingered DAC had given code 1 at +3.4% and -3.7% at these corners. dac_match gives exactly the same figures at ss_cold as at ss_cold_rc_low, and at ff_hot as at ff_hot_rc_high, because the DAC has no passives that matter at DC. At the sign-off corners dac_start gives -0.02% (tt), -0.07% (ss_cold) and +0.01% (ff_hot).
 
 ## Misses
 

@@ -10,24 +10,24 @@ One START runs up to three stages, each the same interleaved loop with its own D
 
 The coarse stage stops at a quarter of the code rather than at half. With half, the model at 2.5 times the typical rate carried the cell past the medium code in its last coarse pulse (the read current at the end of the coarse stage reached 1.11 times the medium stage's DAC current at tt, in five mismatch samples). At low currents the read FET's gm/I is near 20/V, against 11.5/V at 100 nA, so a coarse pulse there can more than double the current.
 
-We run the ladder with `make model-ladder`, whose results below come from the tree of commit f5d86ed. For each corner and sample the bench simulates the blocks (read curve, mission-mode scale of the read path, read mirror, DAC bits, comparator offset by bisection, and the injection step near the target and in a fresh cell), writes the model's parameters, and then programs a fresh cell to every code from 8 to 31 with the sequencer RTL in Icarus. Each code is then run again with the injection rate multiplied by 2.5. The widths come from tables/t_inject.csv at the corner's VPP and temperature, and t_verify is 16 cycles.
+We run the ladder with `make model-ladder`. For each corner and sample the bench simulates the blocks (read curve, mission-mode scale of the read path, read mirror, DAC bits, comparator offset by bisection, and the injection step near the target and in a fresh cell), writes the model's parameters, and then programs a fresh cell to every code from 8 to 31 with the sequencer RTL in Icarus. Each code is then run again with the injection rate multiplied by 2.5. The widths come from tables/t_inject.csv at the corner's VPP and temperature, and t_verify is 16 cycles.
 
 ## Results
 
-All figures are from the model, whose parameters come from block simulations with fg_cell, fg_switches and read_mirror extracted and the other blocks from their schematics. The runs are the nominal corner and samples 1 to 5 at each corner, 18 runs of 48 programming jobs.
+All figures are from the model, whose parameters come from block simulations with fg_cell, fg_switches and read_mirror extracted and the other blocks from their schematics. The DAC bits take their shares from the single-finger DAC and their scale from the fingered DAC's code 16 (see the note "DAC code errors at the corners came from the model's width scaling"), and the DAC's bit switches are L=4. The runs are the nominal corner and samples 1 to 5 at each corner, 18 runs of 48 programming jobs, made with the two `signoff sim` commands of the make target, each at -j 1.
 
 | Corner | Codes at DONE | Worst programmed error | Most coarse pulses | Most medium pulses | Most fine pulses | Longest programming time |
 |---|---|---|---|---|---|---|
-| tt, nominal | 24 of 24 | 0.41% | 63 | 50 | 69 | 54.6 ms |
-| tt, 5 samples | 24 of 24 each | 0.37 to 0.70% | 57 to 66 | 49 to 56 | 60 to 72 | 50.0 to 57.6 ms |
-| ss_cold, nominal | 24 of 24 | 0.87% | 145 | 96 | 122 | 417 ms |
-| ss_cold, 5 samples | 24 of 24 each | 0.43 to 1.29% | 128 to 157 | 90 to 113 | 108 to 142 | 370 to 455 ms |
-| ff_hot, nominal | 24 of 24 | 0.40% | 28 | 29 | 39 | 10.9 ms |
-| ff_hot, 5 samples | 24 of 24 each | 0.54 to 0.88% | 26 to 29 | 28 to 30 | 36 to 40 | 10.4 to 11.5 ms |
+| tt, nominal | 24 of 24 | 0.40% | 62 | 56 | 68 | 54.7 ms |
+| tt, 5 samples | 24 of 24 each | 0.29 to 0.93% | 58 to 66 | 47 to 56 | 58 to 73 | 50.5 to 57.8 ms |
+| ss_cold, nominal | 24 of 24 | 0.22% | 147 | 98 | 122 | 423 ms |
+| ss_cold, 5 samples | 24 of 24 each | 0.10 to 0.78% | 132 to 163 | 89 to 110 | 110 to 141 | 380 to 470 ms |
+| ff_hot, nominal | 24 of 24 | 0.59% | 28 | 30 | 39 | 11.1 ms |
+| ff_hot, 5 samples | 24 of 24 each | 0.51 to 1.18% | 27 to 29 | 27 to 30 | 34 to 39 | 10.3 to 11.4 ms |
 
-Every stage finishes within its limit of 255 pulses, the closest being the ss_cold samples' fine stage at 142 pulses. The larger errors at ss_cold come from the DAC's code errors at that corner (bit 0 is 3.5% above its share in the block simulation), which the model takes over.
+Every stage finishes within its limit of 255 pulses, the closest being the ss_cold samples' coarse stage at 163 pulses. With the fingered DAC's bits, bit 0 had read 3.5% above its share at ss_cold, and the worst error there had been 0.87% (nominal) and 1.29% (samples).
 
-At 2.5 times the rate, the read current at the end of the coarse stage is at most 0.58 (tt, samples) of the medium stage's DAC current, and at the end of the medium stage at most 0.947 of the target, so no stage's largest step crosses the next boundary. At ff_hot, whose rate is itself about 1.3 times that of tt, the same runs reach 0.92 and 0.996. All 24 codes still end at DONE in the runs at 2.5 times the rate.
+At 2.5 times the rate, the read current at the end of the coarse stage is at most 0.53 (tt, samples) of the medium stage's DAC current, and at the end of the medium stage at most 0.930 of the target, so no stage's largest step crosses the next boundary. At ff_hot, whose rate is itself about 1.3 times that of tt, the same runs reach 0.87 and 0.973. All 24 codes still end at DONE in the runs at 2.5 times the rate.
 
 Codes under 8 were not run. Their coarse code is 1 or 0, so a fresh cell starts the fine stage from far below the target, and the fine limit does not cover that at ss_cold.
 
