@@ -451,9 +451,6 @@ proc fg_switches {} {
     }
 
     # VHI selector at the left of the switch row
-    set x_vhi -9.6
-    set x_vss -10.4
-    set x_pin -11.4
     mos pfet XSEL1 -6.2 [expr {$base2 + 2.835}] 4 0.5 bottom
     mos pfet XSEL2 -3.0 [expr {$base2 + 2.835}] 4 0.5 bottom
     strip XSEL1 left $top(VPP)
@@ -466,6 +463,111 @@ proc fg_switches {} {
         rect m2 [expr {$x - 0.18}] [expr {$gate_c - 0.18}] [expr {$x + 0.18}] [expr {$gate_c + 0.78}]
         riser $x [expr {$gate_c + 0.6}] $top($net)
     }
+
+    # SUPPLY COMPARATOR
+    # The comparator and the added selector switches extend the switch row to the
+    # left, its pFETs in the switch well and its nFETs in a row lowered by 3 um.
+    # pFET strips rise to the top tracks and one local track above the row, pFET
+    # gates and nFET strips meet on the channel tracks, and nFET gates drop to
+    # tracks below. Nets that span these zones climb on metal 3 risers.
+    # device, w, l, gate net, left and right strip nets (* ties the guard ring)
+    set upper {
+        {XBIAS1 0.42 20 BIAS VHI* BIAS1} {XBIAS2 0.42 20 BIAS BIAS1 BIAS2} {XBIAS3 0.42 20 BIAS BIAS2 BIAS}
+        {XCMPD 2 16 REF VDDA REF} {XCMPP 2 16 REF VPP CMP}
+        {XTRIGP1 0.42 1 CMP VHI* TRIGP} {XTRIGP3 0.42 1 PICKD TRIGP VSS} {XTRIGP2 0.42 0.5 CMP TRIGP PICKD}
+        {XPICKP 0.42 0.5 PICKD VHI* PICKP} {XDSELP1 1 0.5 PICKP VHI* GSELP} {XDSELP2 0.42 0.5 VPP GSELP VHI*}
+        {XDSELD1 1 0.5 PICKD VHI* GSELD} {XDSELD2 0.42 0.5 VDDA GSELD VHI*}
+        {XSELD 4 0.5 GSELD VDDA VHI*} {XSELP 4 0.5 GSELP VPP VHI*}
+    }
+    set lower {
+        {XBIASN 2 4 BIAS BIAS VSS*} {XSINKD 1.68 16 BIAS REF VSS*} {XSINKP 1.82 16 BIAS VSS* CMP}
+        {XSINKH 0.42 16 BIAS CMP HOLD} {XHOLD 0.42 0.5 PICKD HOLD VSS*} {XSTARVE 2 0.5 BIAS VSS* STARVE}
+        {XTRIGN1 0.42 1 CMP STARVE TRIGN} {XTRIGN3 0.42 1 PICKD TRIGN VHI} {XTRIGN2 0.42 0.5 CMP TRIGN PICKD}
+        {XPICKN 0.42 0.5 PICKD VSS* PICKP} {XDSELP3 0.42 4 PICKP GSELP NSELP} {XDSELP4 0.42 0.5 VPP NSELP VSS*}
+        {XDSELD3 0.42 4 PICKD GSELD NSELD} {XDSELD4 0.42 0.5 VDDA NSELD VSS*}
+    }
+    set local_y 13.4
+    set base3 -3.0
+    array set channel {
+        HOLD 1.2 STARVE 1.2 TRIGN 1.2 NSELP 1.2 NSELD 1.2 BIAS 1.8 REF 2.4 VPP 2.4 CMP 3.0
+        PICKP 3.6 VSS 4.27 VHI 4.87 PICKD 5.47 VDDA 5.47 GSELP 6.07 GSELD 6.67
+    }
+    array set below {BIAS -3.6 PICKD -4.2 CMP -4.8 PICKP -5.4 VPP -6.0 VDDA -6.6}
+
+    # rows, the upper one ending one gap left of XSEL1
+    set width 0.0
+    foreach device $upper {
+        set width [expr {$width + [lindex $device 2] + 1.63 + $gap}]
+    }
+    set x_left [expr {$dev(XSEL1,x) - 1.065 - $width}]
+    foreach row [list $upper $lower] type {pfet nfet} base [list $base2 $base3] {
+        set x $x_left
+        foreach device $row {
+            lassign $device name w l gate left right
+            set half [expr {$l / 2.0 + 0.815}]
+            set cx [expr {$x + $half}]
+            set ring [expr {$type eq "nfet" ? 0.81 : 0.835}]
+            mos $type $name $cx [expr {$base + $w / 2.0 + $ring}] $w $l bottom
+            set x [expr {$cx + $half + $gap}]
+            foreach side {left right} net [list $left $right] {
+                set tied [string match {*\*} $net]
+                set net [string trimright $net *]
+                if {$type eq "pfet"} {
+                    set y [expr {[info exists top($net)] ? $top($net) : $local_y}]
+                    if {$y == $local_y} {lappend local($net) $dev($name,$side)}
+                } else {
+                    set y $channel($net)
+                    lappend chan($net) $dev($name,$side)
+                }
+                if {$tied} {tie $name $side $y} else {strip $name $side $y}
+            }
+            if {$type eq "pfet"} {
+                gate_stub $name $channel($gate)
+                lappend chan($gate) $dev($name,x)
+            } else {
+                gate_stub $name $below($gate)
+                lappend low($gate) $dev($name,x)
+            }
+        }
+    }
+
+    # risers between the zones, beside the strip that a net leaves the row on
+    foreach net {BIAS REF CMP PICKD PICKP GSELP GSELD} {
+        set x [expr {[lindex $local($net) 0] + 0.6}]
+        lappend local($net) $x
+        lappend chan($net) $x
+        if {[info exists below($net)]} {
+            lappend low($net) $x
+            riser $x $below($net) $local_y
+            via2_at $x $channel($net)
+        } else {
+            riser $x $channel($net) $local_y
+        }
+    }
+    foreach {net device} {VPP XDSELP2 VDDA XDSELD2} {
+        set x [expr {$dev($device,x) + 0.6}]
+        lappend chan($net) $x
+        lappend low($net) $x
+        riser $x $below($net) $top($net)
+        via2_at $x $channel($net)
+    }
+
+    # local tracks
+    foreach {zone heights} {local {} chan channel low below} {
+        foreach net [array names $zone] {
+            set xs [lsort -real [set ${zone}($net)]]
+            if {$zone eq "local"} {
+                set y $local_y
+            } else {
+                set y [set ${heights}($net)]
+            }
+            if {$net in {VSS VHI}} continue
+            track $y [expr {[lindex $xs 0] - 0.18}] [expr {[lindex $xs end] + 0.18}]
+        }
+    }
+    set x_vhi [expr {$x_left - 1.6}]
+    set x_vss [expr {$x_left - 2.4}]
+    set x_pin [expr {$x_left - 3.4}]
 
     # driver and switch columns
     set x 0.0
@@ -518,7 +620,7 @@ proc fg_switches {} {
     set x_end $x
 
     # switch well
-    rect nwell [expr {$dev(XSEL1,x) - 2.0}] [expr {$base2 - 0.5}] $x_well [expr {$base2 + 10.0}]
+    rect nwell [expr {$x_left - 1.0}] [expr {$base2 - 0.5}] $x_well [expr {$base2 + 10.0}]
 
     # control pins below the drivers
     foreach input [array names ctl_x] {
