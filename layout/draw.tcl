@@ -640,15 +640,16 @@ proc fg_switches {} {
     # VHI reservoir
     set mim_x [expr {$x_end + 1.0}]
     set mim_y [expr {$top(VHI) - 1.0}]
-    device sky130_fd_pr__cap_mim_m3_1 XCHI $mim_x $mim_y w 10 l 10
+    set mim_w 30
+    device sky130_fd_pr__cap_mim_m3_1 XCHI $mim_x $mim_y w $mim_w l $mim_w
     set y $top(VHI)
     rect m4 [expr {$mim_x - 2.2}] [expr {$y - 0.3}] [expr {$mim_x + 0.6}] [expr {$y + 0.3}]
     rect m3 [expr {$mim_x - 3.6}] [expr {$y - 0.3}] [expr {$mim_x - 1.45}] [expr {$y + 0.3}]
     via3 [expr {$mim_x - 2.0}] [expr {$y - 0.16}]
     via2_at [expr {$mim_x - 3.2}] $y
     set y $top(VSS)
-    track $y $x_end [expr {$mim_x + 11.0}]
-    via2_at [expr {$mim_x + 10.8}] $y
+    track $y $x_end [expr {$mim_x + $mim_w + 1.0}]
+    via2_at [expr {$mim_x + $mim_w + 0.8}] $y
 
     # top tracks, each a port
     # Supplies run the full width. Switched nets span only their own switches,

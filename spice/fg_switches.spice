@@ -6,7 +6,7 @@
 * program pin side while VPP is absent or ramping
 XSEL1 VHI VDDA VPP VHI sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSEL2 VHI VPP VDDA VHI sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCHI VHI VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCHI VHI VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 2 pF, holds VHI through the selector's change of side
 
 * The cross-coupled pair is off within a threshold of VPP = VDDA, which the
 * datasheet allows in mission mode. XSELP and XSELD close that gap, driven by a

@@ -43,6 +43,26 @@ The sequencer's pins, all on VDDL:
 | IREF (100 nA decade) | | 100 | | nA |
 | IBIAS | | 1 | | uA |
 
+## Supplies
+
+The supplies may come up and go down in any order. VHI, the internal supply of the switch wells and of the five level shifters on the program side, follows the higher of VPP and VDDA. A small comparator on VHI selects VDDA until VPP is about 22 mV above it (15 to 38 mV over corners and mismatch) and returns near +3 mV, so VPP tied to VDDA reads from VDDA. No current path joins VPP and VDDA in either direction, and VDDA never feeds the program pin.
+
+A monitor on VHI watches VDDL. When VDDL falls below about 0.8 V it pulls every level shifter's output low, which is the mission state that test_en low also forces, so no switch can stay in the program state without the logic. The switches are back in the mission state 0.45 to 0.70 us after VDDL starts to fall, whatever VPP does.
+
+Recommended order:
+- Power-up: VDDA and VDDL with test_en and rst_n low, then VPP when programming.
+- Power-down: take test_en low (or let the run finish), then remove VPP, then VDDL and VDDA.
+
+Losing VDDL first in the middle of a pulse is safe but not recommended. It moves the FG by 0.005 to 0.25 of a fine step at the corners (vddl_loss), and the pulse it interrupts leaves the cell below its target.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| IOUT with VPP tied to VDDA against VPP at 0 V | VPP_TIED_TT | VPP_TIED_SS | VPP_TIED_FF | extracted core, program |
+| FG shift with VDDL lost in a coarse pulse, VPP held 1 ms (fine steps) | VDDL_TT | VDDL_SS | VDDL_FF | extracted core, vddl_loss |
+| Static current of the VHI selector's comparator, mission mode | 0.27 uA | 0.15 uA | 0.40 uA | schematic fg_switches |
+
+The VDDL monitor draws 27 nA from VHI at 3.3 V and 0.44 uA at 5.25 V (tt, schematic bias_gen).
+
 ## Programming
 
 1. Power VDDA and VDDL with test_en and rst_n low. The switches are in the mission state from power-up.

@@ -4,4 +4,6 @@ The VPP sweep deck (whole top level in mission mode, extracted fg_switches, VPP 
 
 Cause, from a schematic run at ff_hot: the Schmitt output and the NAND drivers take tens of ns to cross, and in the break-before-make gap both added switches and the cross-coupled pair are off. The drivers' own switching current then discharges VHI, which has only the 10 x 10 um reservoir MIM and its wiring.
 
-Not fixed yet. A larger reservoir, a faster trigger edge, or drivers that take their switching current from the supply being switched in are the candidates. Until then the 50 mV limit holds only away from the two switching instants.
+Fix, in part: the reservoir MIM went from 10 x 10 to 30 x 30 um (about 1.8 pF), which grew fg_switches from 10,183 to 17,335 um². The same sweep then reads 48.9 mV at ff_hot and 133.9 mV at ss_cold, where the slow drivers hold the gap open longest. The peak currents fell to 15 uA into VPP and 18 uA into VDDA at ff_hot, and 57 and 29 uA at ss_cold, with up to 1.5 uA out of VPP at ss_cold while the reservoir recharges.
+
+Still open at ss_cold. Since the two supplies differ by only about 22 mV at the change of side, letting the incoming switch close before the outgoing one opens would pass a few uA for a few ns and remove the gap, but it needs new driver sizes and a redrawn selector. The 50 mV limit holds at every corner away from the two switching instants, and at the switching instants at ff_hot. tt read 34.9 mV with the small reservoir and was not rerun with the large one.
