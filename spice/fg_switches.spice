@@ -59,6 +59,11 @@ XDSELD1 GSELD PICKD VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 XDSELD2 GSELD VDDA VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDSELD3 GSELD PICKD NSELD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDSELD4 NSELD VDDA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The comparator lags a fast VPP edge. Once either supply is a threshold below
+* the other, these take its switch off at once, so no path opens through a
+* cross-coupled device and the lagging switch while VPP is removed or applied.
+XOVRP GSELP VPP VDDA VHI sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOVRD GSELD VDDA VPP VHI sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GATE DRIVERS
 * Each switch has its own inverter. A pFET switch's driver pulls up hard and
