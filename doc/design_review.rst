@@ -18,7 +18,10 @@ to the plan while building the staged sequencer and the model (coarse stage to
 a quarter of the code, the reset synchroniser, test_en clearing the run, the
 comparator's REF capacitor, the width table by decade, xtrtol in the program
 bench), by a reviewer who read only the requirements, the plan and that list,
-and worked the cases by hand from the plan's own figures.
+and worked the cases by hand from the plan's own figures. Rows S1 to S5 come from
+a review of the drawn core, made by rerunning its CI on a clean clone and by
+programming a fresh cell outside the project. Rows U1 to U6 are finds made
+here while closing those rows.
 
 .. list-table::
    :header-rows: 1
@@ -389,3 +392,97 @@ and worked the cases by hand from the plan's own figures.
        simulation, so its mismatch enters with samples; the 1 nA decade misses
        for the start-up assist long before mismatch.
      - CI; model_range.
+   * - S1
+     - Mission mode with VPP tied to VDDA: both selector pFETs have Vgs = 0, VHI
+       sags to 3.25 V at ff_hot (VDDA 3.6 V), and the parked read-drain switch
+       leaks about 5 nA into IOUT, +5.3% at 100 nA.
+     - major
+     - fg_switches gains two selector switches and a supply comparator on VHI,
+       which picks VDDA until VPP is about 22 mV above it (15 to 38 mV over
+       corners and 40 mismatch samples) and returns near +3 mV. Each switch
+       driver also needs its own supply, so no switch closes onto an absent
+       one. The VHI reservoir grew to 30 x 30 um. Static VHI error at most
+       37 mV; the dip while the selector changes side is 48.9 mV at ff_hot and
+       133.9 mV at ss_cold, against 50 mV, and stays listed.
+     - vpp_tied row (program bench, every corner); ``make vpp-sweep``; before
+       the change the same sweep read IOUT tied +29.5% at ff_hot.
+   * - S2
+     - VDDL lost during a pulse with VPP on: the level-shifter latches hold the
+       program state and the cell keeps injecting (+2.8% for 100 us at tt).
+     - major
+     - A VDDL monitor on VHI in bias_gen pulls every level shifter's OUT low
+       when VDDL falls below about 0.8 V. Every switch is back in the mission
+       state 0.45 to 0.70 us after VDDL starts to fall. The datasheet gives the
+       power-down order.
+     - vddl_loss row at every corner; boot case vddl_drop (VDDL lost in a fine
+       pulse); planted fault vddl_monitor_unconnected.
+   * - S3
+     - The kit's corner Vth shift scales with an instance's width, so the
+       single-finger bit 0 reads +3.6% at ss and -2.9% at ff against the
+       16-finger reference, in the model's bits, dac_match and the ladder.
+     - minor
+     - target_dac_unit, built of single-finger stacks, serves dac_match and the
+       model's bit shares. The whole circuit keeps the fingered DAC, whose
+       code 16 is free of the artefact. Code 1 now reads -0.14 to -0.15%.
+     - dac_match; model; ``make model-ladder`` (note "Stage ladder in the model").
+   * - S4
+     - The level-shifter power-up case read OUT after VDDL had forced it, so it
+       could not fail; with VDDL absent OUT floated at 1.3 to 1.6 V.
+     - minor
+     - The VDDL monitor holds OUT low with VDDL absent, and OUT carries 50 fF
+       for VH below the monitor's own threshold. The case ramps VH over 100 us
+       with the gate-driver load and reads OUT before VDDL rises: 0.072 and
+       0.073 V, against 1.25 and 1.39 V without the pull-down.
+     - ``make smoke`` (tests/cases/level_shifter_ss_cold.sp).
+   * - S5
+     - A tt program pulse cost about 3,400 time points, so CI stood at 31 minutes
+       before six more blocks are extracted.
+     - major
+     - The points go to a 3 ns cascade of small nodes at each of 12 steps a
+       pulse, held to reltol x chgtol. chgtol 3e-13 restores the floor that
+       reltol 1e-4 had. Edge rates, node capacitance, trapezoidal damping and
+       gear did not help (note "Cost of a switch step").
+     - program bench prints points_per_pulse: 1,611 at tt with every change of
+       this review in; solver_drift at every corner; CI wall time in the README.
+   * - U1
+     - The smoke target's level-shifter check matched any value below 1 V (its
+       pattern accepted e-01), so it could not catch a floating OUT.
+     - minor
+     - The check reads each figure as a number and holds out_at_powerup below
+       0.1 V and both delays at most 200 ns.
+     - ``make smoke``.
+   * - U2
+     - The first VDDL monitor released all 14 level shifters in about 2 ns, and
+       the solver took the event in one 3.4 ns step with VHI at 7 V.
+     - minor
+     - The monitor's output pFET is 0.42/4, and vddl_loss fails a record with
+       VHI more than 50 mV above both supplies.
+     - vddl_loss.
+   * - U3
+     - With the assist fixed, the off bit switches of the DAC leaked 46 pA at
+       85 C, -4.6% of code 16 at a 1 nA reference.
+     - minor (stretch)
+     - Bit switches at L=4, which costs 0.27% at 1 uA and ss_cold.
+     - model_range, verify_1n.
+   * - U4
+     - The program bench carried -7.7 uV of false charge a pulse (3.0% of the
+       step), measured with injection off in the bench's own conditions; the
+       drift bench, which has no XSPICE device, read 1.2%.
+     - minor
+     - With chgtol 3e-13 the same measure reads +3.3 uV (1.3%). The drift bench
+       still runs without the sequencer, so it does not see the forced trtol.
+     - note "Cost of a switch step"; not a row.
+   * - U5
+     - The comparator's output latch can start mid-rail in a mission deck with
+       its controls low, drawing 60 uA from VDDA at ff_hot.
+     - minor
+     - Not changed. Clocked benches reset it; the VPP sweep sets its state with
+       .ic. A mission-mode deck that reads VDDA current must do the same.
+     - vpp_sweep.
+   * - U6
+     - The level shifter's own drawn configuration cannot show its state with
+       VDDL absent alone, because the monitor sits in bias_gen.
+     - minor
+     - Its bench must drive VDDL_LOST from the monitor or a source when the block
+       is drawn.
+     - Not built yet.

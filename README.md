@@ -7,7 +7,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
 ## Block diagram
 
 ```
- VPP ──[VHI selector]── VHI (switch wells, VPP-rail level shifters, OTA switch wells)
+ VPP ──[VHI selector + supply comparator]── VHI (switch wells, VPP-rail level shifters, OTA switch wells)
   │          [prog_bias]──(−)[ota]──┐        tracking while the servo loop is open
   │           R_deg, R_ref     out  │
  [fg_switches]──VWP──┐   NS         CG
@@ -19,6 +19,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
   │  [target_dac] ◄── IREF (100 nA), CODE[4:0] ──────────►┘     ▲
   │  [bias_gen] ◄── IBIAS (1 uA)                                 │ CMP_RST, CMP_CLK
  VDDL ─[level_shifter] x 14 ◄── phase controls ◄── [fgtrim_seq] ◄── CLK, RST_N, TEST_EN, START, CODE, T_INJECT, T_VERIFY
+  └──[VDDL monitor in bias_gen, on VHI]── VDDL_LOST: every level shifter to the mission state
 ```
 
 fg_cell, fg_switches and read_mirror are drawn in Magic (layout/draw.tcl) from the kit's device generators. The rest of the circuit is schematic.
@@ -122,6 +123,7 @@ Longer sweeps are make targets whose results are recorded above or in doc/:
 | `make program-code31` | the program bench at code 31 and ff_hot, where the CG comes nearest VPP |
 | `make program-ss-cold` | the program bench at ss_cold with five samples, the longest runs |
 | `make mission-supply`, `make dac-start` | IOUT against VDDA, and the DAC start-up and matching decks |
+| `make vpp-sweep` | VHI, the VPP and VDDA pin currents and IOUT over VPP from 0 to 5.5 V and back in mission mode |
 | `make flow` | the sequencer through the OpenROAD flow, as the seq_flow bench runs it |
 | `make layout-plots`, `make plots` | the layout pictures in doc/layout and the datasheet's curves in doc/datasheet |
 

@@ -106,9 +106,9 @@ A fresh cell reaches DONE at every code from 8 to 31 at every corner in the mode
 
 | Corner | From a fresh cell, codes 8 to 31 (model) | From 90% of 100 nA (transistors) |
 |---|---|---|
-| tt | 50 to 58 ms | 32 to 38 pulses, 1.4 to 1.7 ms |
-| ss_cold | 370 to 455 ms | 54 to 72 pulses, 3.9 to 5.2 ms |
-| ff_hot | 10.4 to 11.5 ms | 19 to 21 pulses, 0.7 to 0.8 ms |
+| tt | 50.5 to 57.8 ms | TT_PULSES |
+| ss_cold | 380 to 470 ms | SS_PULSES |
+| ff_hot | 10.3 to 11.4 ms | FF_PULSES |
 
 ## Results
 
@@ -121,7 +121,7 @@ Source says whether a figure comes from the model, the schematic or the extracte
 | Comparator offset, untrimmed, 100 nA verify (16 us) | mean +44 pA, sigma 96 pA (0.10% of the target), worst +363 pA | tt, 100 samples; ss_cold and ff_hot sigma 110 and 103 pA over 20 samples | schematic comparator | make cmp-offset |
 | Comparator offset, untrimmed, 10 nA verify (46 us) | mean +15 pA, sigma 34 pA (0.34% of the target), worst +126 pA | tt, 100 samples | schematic comparator | make cmp-offset |
 | Verify at 10 nA, ±2%, strobe 50 us after the read drain returns | 0 wrong decisions | ss_cold, -40 C | extracted core, schematic comparator | CI, verify_10n |
-| Verify at 1 nA, ±5%, strobe at 200 us (stretch) | 1 wrong decision at every corner (the cell above the target reads below), missed | tt, ss_cold, ff_hot | extracted core | CI, verify_1n |
+| Verify at 1 nA, ±5%, strobe at 200 us (stretch) | 0 wrong decisions | tt, ss_cold, ff_hot | extracted core | CI, verify_1n |
 | Noise of the 10 nA verify decision (estimate from .noise) | 10.5 pA rms (0.105%), 19 sigma of the 0.2 nA overdrive (tt); 10.9 and 10.3 pA (ss_cold, ff_hot) | one 46 us integration | extracted cell and mirror, schematic DAC and comparator | make verify-noise |
 | Read disturb, 100 read phases (limit 1 mV) | at most 0.000003 mV against the run with injection off (0.0005 mV before subtracting it) | 85 C, VDDA 3.6 V, three process corners | extracted core | CI, disturb |
 | Programming current, VPP plus VDDA (limit 60 uA) | 16.9 uA (12.2 uA VPP, 4.7 uA VDDA), peak 409 uA at a switch step | tt, one program phase with its transitions | extracted core | CI, prog_current |
@@ -134,8 +134,8 @@ Source says whether a figure comes from the model, the schematic or the extracte
 | IOUT drift over temperature, programmed at 25 C | -79.6% at -40 C, +118.6% at 85 C | tt process, VDDA 3.3 V, charge held | extracted core | make temp-drift |
 | Boot decision, strobe 100 us after the supplies settle (limit 0 errors) | 0 wrong decisions; DAC current at the strobe within 0.13% of settled | cell ±5%, VPP last, absent and first, three corners | extracted core | CI, boot |
 | Pulses to DONE from 90%, model against transistors (limit ±10%) | 35 against 35, 0% | tt | model and extracted core | CI, model |
-| Programmed error of the model from a fresh cell, code 16 (stretch ±3%) | 1 nA: +187% (tt), +87% (ss_cold), +276% (ff_hot), missed; 10 nA: +0.25, +0.04, 0.00%; 100 nA: +0.21, +0.15, +0.06%; 1 uA: -1.01, -2.29, -0.38% | the DAC's start-up assist stays on at a 1 nA reference | model | CI, model_range |
-| Programmed error of the model from a fresh cell, codes 8 to 31 | within 0.41% (tt), 0.87% (ss_cold), 0.40% (ff_hot) nominal; at most 1.29% over 5 samples a corner | every code at DONE | model | make model-ladder |
+| Programmed error of the model from a fresh cell, code 16 (stretch ±3%) | worst over the four decades MODEL_RANGE; in a run of the same bench before the last selector change, 1 nA: -0.19% (tt), -0.63% (ss_cold), +0.41% (ff_hot); 10 nA: +0.15, +0.13, +0.15%; 100 nA: +0.13, +0.04, +0.20%; 1 uA: -1.14, -2.55, -0.37% | 1 nA, 10 nA, 100 nA and 1 uA decades | model | CI, model_range |
+| Programmed error of the model from a fresh cell, codes 8 to 31 | within 0.40% (tt), 0.22% (ss_cold), 0.59% (ff_hot) nominal; at most 1.18% over 5 samples a corner | every code at DONE; DAC bit shares from single-finger stacks | model | make model-ladder |
 | Sequencer bench | 0 failures of 304 checks | typical model parameters | RTL and model | CI, seq_bench |
 | Reset test | 0 unknown outputs | four power-up cases from all X | RTL | CI, seq_reset |
 | Sequencer flow | 0 routing violations; worst slack +0.619 ns (slow), +0.162 ns (fast) with a 5% derate | sky130_fd_sc_hd, 1 MHz | OpenROAD flow | CI, seq_flow |
@@ -145,7 +145,7 @@ Source says whether a figure comes from the model, the schematic or the extracte
 - The comparator offset is untrimmed and comes from 20 mismatch samples of the comparator alone, with its input fed by a bench current and 50 fF standing for the DAC and mirror outputs. doc/read-path-figures.md gives the method.
 - The noise of the 10 nA verify decision is an estimate from .noise of the read path at the 10 nA point, weighted for one 46 us integration. ngspice has no periodic noise analysis and its devices are silent in a transient, so no transient bench shows it.
 - The read current follows temperature strongly with the charge held, because the read FET sits at a fixed gate voltage in moderate inversion. A trim must be programmed at the temperature at which its current matters.
-- At a 1 nA reference the DAC's start-up assist stays on and code 16 gives 1.9 to 3.7 times IREF (model_range's DAC block simulations), so the 1 nA decade is not usable.
+- The DAC's start-up assist acts only while its gate line falls, so it is off at rest at every reference, and the 1 nA decade works. The DAC's figures away from code 16 come from a DAC of single-finger stacks, because the kit shifts Vth at a corner by an instance's total width and a fingered bit 0 would read 3.6% high at ss_cold. Code 1 reads -0.14 to -0.15% of its share at the three corners (schematic).
 - The 1 uA decade programs in the model at every corner, but the transistor run at ss_cold from 85% of 1 uA did not reach DONE within its 120-pulse window (0.11% a pulse, make program-1u). It is not claimed at ss_cold.
 - Every figure marked CI comes from one whole run of `.ci/run` on a clean clone of commit bbfb974, reltol 3e-6, in which every configuration ended SIGNOFF PASS.
 

@@ -6,4 +6,6 @@ Cause, from a schematic run at ff_hot: the Schmitt output and the NAND drivers t
 
 Fix, in part: the reservoir MIM went from 10 x 10 to 30 x 30 um (about 1.8 pF), which grew fg_switches from 10,183 to 17,335 um². The same sweep then reads 48.9 mV at ff_hot and 133.9 mV at ss_cold, where the slow drivers hold the gap open longest. The peak currents fell to 15 uA into VPP and 18 uA into VDDA at ff_hot, and 57 and 29 uA at ss_cold, with up to 1.5 uA out of VPP at ss_cold while the reservoir recharges.
 
-Still open at ss_cold. Since the two supplies differ by only about 22 mV at the change of side, letting the incoming switch close before the outgoing one opens would pass a few uA for a few ns and remove the gap, but it needs new driver sizes and a redrawn selector. The 50 mV limit holds at every corner away from the two switching instants, and at the switching instants at ff_hot. tt read 34.9 mV with the small reservoir and was not rerun with the large one.
+With the pFETs that take a switch off when its supply falls a threshold below the other (note "Path from VDDA into VPP while VPP is removed"), the drivers' gates carry more load and the dip grew to 189.8 mV at ff_hot and 148.2 mV at ss_cold.
+
+Still open. Since the two supplies differ by only about 22 mV at the change of side, letting the incoming switch close before the outgoing one opens would pass a few uA for a few ns and remove the gap, but it needs new driver sizes and a redrawn selector. The 50 mV limit holds at every corner away from the two switching instants. tt was not rerun after the larger reservoir.
