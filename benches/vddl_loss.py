@@ -13,13 +13,14 @@ TARGET = 100e-9
 START_FRACTION = 0.90
 COARSE = 64
 VDDL_EDGE = 1e-6
+FALL_POINTS = 20           # time points forced on the VDDL fall
 VPP_HOLD = 1e-3
 VPP_RAMP = 10e-6
 MISSION_READ = 20e-6       # FG read this long after the last supply change
 BAND = 0.1                 # mission band of a switch gate, as a fraction of VHI
 GATES = ["gwp1", "gwp2", "gid1", "gid2", "gbd1", "gbd2", "grd1", "grd2", "gcg1", "gcg2"]
 GATE_WAVES = [f"v(xtop.xsw.{gate})" for gate in GATES]
-WAVES = ["v(xtop.fg)", "v(xtop.vhi)"] + GATE_WAVES
+WAVES = ["v(xtop.fg)", "v(xtop.cg)", "v(xtop.vhi)"] + GATE_WAVES
 
 
 def pulse_schedule(width, reference):
@@ -66,6 +67,27 @@ def collapsing_sources(schedule, fall, edge=VDDL_EDGE):
     return lines
 
 
+def vddl_fall(fall, points=FALL_POINTS, edge=VDDL_EDGE):
+    """PWL pairs of VDDL falling linearly from fall. The points between the
+    ends are breakpoints, which keep the solver's step within edge / points
+    while the logic supply collapses. With 200 ns steps there the kit's
+    xhigh_po resistors in prog_bias jumped to a false solution (node
+    voltages of -96 V and 14 kV) at ss_cold."""
+    pairs = ["0 {vddl}", f"{fall:.9e} {{vddl}}"]
+    for index in range(1, points):
+        share = 1 - index / points
+        pairs.append(f"{fall + index * edge / points:.9e} {{vddl*{share:.4f}}}")
+    pairs.append(f"{fall + edge:.9e} 0")
+    return pairs
+
+
+def check_cell_rails(times, data, corner):
+    """FG, CG and VWP stay within a junction drop of the supplies, as in the
+    program bench, or the record shows a false solution."""
+    fgbench.check_within_rails(times, {name: data[name] for name in ("v(xtop.fg)", "v(xtop.cg)", "v(xtop.vwp)")},
+                               -0.7, max(corner.vpp, corner.vdd) + 0.7)
+
+
 def supply_lines(fall, vpp_off, iref="100n"):
     """The bench's supplies with VDDL falling at fall (None keeps it) and VPP
     removed at vpp_off (None keeps it)."""
@@ -75,7 +97,7 @@ def supply_lines(fall, vpp_off, iref="100n"):
             if fall is None:
                 line = "VDDL vddl_src 0 {vddl}"
             else:
-                line = f"VDDL vddl_src 0 pwl(0 {{vddl}} {fall:.9e} {{vddl}} {fall + VDDL_EDGE:.9e} 0)"
+                line = f"VDDL vddl_src 0 pwl({' '.join(vddl_fall(fall))})"
             lines += [line, "RVDDL vddl_src vddl 10"]
         elif line.startswith("VVPP ") and vpp_off is not None:
             lines.append(f"VVPP vpp 0 pwl(0 {{vpp}} {vpp_off:.9e} {{vpp}} {vpp_off + VPP_RAMP:.9e} 0)")
@@ -172,6 +194,7 @@ def lost_logic(corner, fg, width, fine_step, label, vpp_hold=None):
         data = fgbench.run_transient(corner, name, lines, fg, WAVES, stop)
         t = data["time"]
         check_vhi(t, data["v(xtop.vhi)"], max(corner.vpp, corner.vdd), name)
+        check_cell_rails(t, data, corner)
         levels = mission_levels(t, data, data["v(xtop.vhi)"], 1e-6)
         window = stop - fgbench.CLOCK if vpp_off is None else vpp_off
         settled = settle_time(t, data, levels, data["v(xtop.vhi)"], fall, window)
