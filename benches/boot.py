@@ -81,7 +81,9 @@ def run(corner, order, fg, label):
     deck = fgbench.deck_head(corner, f"boot {label}") + lines + schedule.sources()
     deck += fgbench.code_ties(16)
     before = fgbench.child_cpu_seconds()
-    data = fgbench.run_transient(corner, label, deck, fg, WAVES, stop)
+    # 50 ns steps through the supply ramps, after a 200 ns step put the
+    # program-bias string on its false solution at ss_cold
+    data = fgbench.run_transient(corner, label, deck, fg, WAVES, stop, tmax="50n")
     cpu = fgbench.child_cpu_seconds() - before
     t = data["time"]
     strobes = measure.crossings(t, data["v(cmp_clk)"], corner.vddl / 2, "rise")

@@ -344,10 +344,26 @@ def supplies(iref="100n", vpp="{vpp}"):
             "CCMPOUT cmp_out 0 5f"]
 
 
+# The kit's xhigh_po model conducts less at very high voltage, so a series
+# string has a second solution with its inner nodes at tens of volts either
+# way. Newton can land there after a long time step, and the rest of the run
+# then holds a current the circuit cannot carry.
+PROG_BIAS_NODES = ["v(xtop.vref)", "v(xtop.ns)"] + [f"v(xtop.xpb.{net}{index})" for net in ("ref", "deg")
+                                                   for index in (1, 2, 3)]
+
+
+def check_prog_bias(times, waves, corner):
+    """The program-bias string stays within a junction drop of the supplies,
+    or the record shows the false solution above."""
+    check_within_rails(times, {name: waves[name] for name in PROG_BIAS_NODES},
+                       -0.7, max(corner.vpp, corner.vdd) + 0.7)
+
+
 def run_transient(corner, name, lines, fg, waves, stop, step="20n", tmax="200n", fg_digits=6, control=()):
-    """Runs the top level from an FG start and returns the waves, with VWP,
-    once the operating-point check has passed."""
-    waves = list(waves) + ["v(xtop.vwp)"]
+    """Runs the top level from an FG start and returns the waves, with VWP and
+    the program-bias string, once the operating-point and string checks have
+    passed."""
+    waves = list(waves) + [wave for wave in ["v(xtop.vwp)"] + PROG_BIAS_NODES if wave not in waves]
     deck = lines + [top_instance(), f".ic v(xtop.fg)={fg:.{fg_digits}f}",
                     ".control", osdi_control(), *control, "set wr_singlescale", "set wr_vecnames",
                     "save " + " ".join(waves), f"tran {step} {stop:.6e} 0 {tmax}",
@@ -355,6 +371,7 @@ def run_transient(corner, name, lines, fg, waves, stop, step="20n", tmax="200n",
     run_ngspice("\n".join(deck) + "\n", name, corner.folder)
     data = measure.load_wrdata(os.path.join(corner.folder, f"{name}.dat"), waves)
     check_operating_point(data["time"], data["v(xtop.vwp)"], corner.vdd)
+    check_prog_bias(data["time"], data, corner)
     return data
 
 

@@ -73,7 +73,7 @@ def dut_lines():
 
 
 WAVES = ["v(xtop.fg)", "v(xtop.vwp)", "v(xtop.cg)", "v(vpp)", "v(vpp_src)", "v(p_id)", "v(cmp_clk)", "v(done)", "v(fail)",
-         "i(VIOUT)", "i(VDDA)", "v(stage0)", "v(stage1)"] + [f"v(cnt{i})" for i in range(8)]
+         "i(VIOUT)", "i(VDDA)", "v(stage0)", "v(stage1)"] + [f"v(cnt{i})" for i in range(8)] + fgbench.PROG_BIAS_NODES
 
 
 def program_deck(corner, code, fg_start, t_inject, iref=IREF):
@@ -119,6 +119,7 @@ def analyse(corner, target, data, volts, amps, t_inject):
     fgbench.check_operating_point(t, data["v(xtop.vwp)"], corner.vdd)
     fgbench.check_within_rails(t, {name: data[name] for name in ("v(xtop.fg)", "v(xtop.cg)", "v(xtop.vwp)")},
                                -0.7, max(corner.vpp, corner.vdd) + 0.7)
+    fgbench.check_prog_bias(t, data, corner)
     fgbench.check_supply(t, data["v(vpp)"], data["v(vpp_src)"], "VPP")
     half = corner.vddl / 2
     iout = [-value for value in data["i(VIOUT)"]]

@@ -168,3 +168,35 @@ def test_points_per_pulse():
     assert program.points_per_pulse([0.0] * 120, 40) == pytest.approx(3.0)
     with pytest.raises(fgbench.BenchError):
         program.points_per_pulse([0.0] * 120, 0)
+
+
+# PROGRAM-BIAS STRING
+class StringCorner:
+    vdd = 3.0
+    vpp = 5.0
+
+
+def string_record(inner):
+    waves = {name: [3.0, 4.8, 3.0] for name in fgbench.PROG_BIAS_NODES}
+    waves["v(xtop.xpb.ref2)"] = inner
+    return [0, 1e-6, 2e-6], waves
+
+
+def test_prog_bias_string_passes_a_real_record():
+    times, waves = string_record([3.0, 4.87, 3.0])
+    fgbench.check_prog_bias(times, waves, StringCorner())
+
+
+def test_prog_bias_string_rejects_the_false_solution_either_way():
+    # the false solution met in the boot bench at ss_cold: inner nodes at +129 and -126 V
+    for inner in ([3.0, 129.4, 3.0], [3.0, 4.87, -126.2]):
+        times, waves = string_record(inner)
+        with pytest.raises(fgbench.BenchError):
+            fgbench.check_prog_bias(times, waves, StringCorner())
+
+
+def test_prog_bias_string_fails_without_a_node():
+    times, waves = string_record([3.0, 4.87, 3.0])
+    del waves["v(xtop.xpb.deg3)"]
+    with pytest.raises(KeyError):
+        fgbench.check_prog_bias(times, waves, StringCorner())
