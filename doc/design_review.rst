@@ -442,8 +442,9 @@ here while closing those rows.
        pulse, held to reltol x chgtol. chgtol 3e-13 restores the floor that
        reltol 1e-4 had. Edge rates, node capacitance, trapezoidal damping and
        gear did not help (note "Cost of a switch step").
-     - program bench prints points_per_pulse: 1,611 at tt with every change of
-       this review in; solver_drift at every corner; CI wall time in the README.
+     - program bench prints points_per_pulse: 1,610 at tt with every change of
+       this review in (1,610 to 1,683 over the corners and samples);
+       solver_drift at every corner; CI wall time in the README.
    * - U1
      - The smoke target's level-shifter check matched any value below 1 V (its
        pattern accepted e-01), so it could not catch a floating OUT.
@@ -486,3 +487,21 @@ here while closing those rows.
      - Its bench must drive VDDL_LOST from the monitor or a source when the block
        is drawn.
      - Not built yet.
+   * - U7
+     - The kit's xhigh_po string in prog_bias has a false solution with its
+       inner nodes at tens of volts either way. vddl_loss read 2014 fine steps
+       at ss_cold from it, and a boot case passed its decision on such a record
+       (1.37 mA out of the VPP pin, FG moved 366 mV).
+     - major (records)
+     - Every top-level bench fails a record whose string, FG, CG or VWP leaves
+       the supplies by more than 0.7 V. The VDDL fall and the boot ramps are
+       crossed in steps of at most 50 ns (note "False solution of the
+       program-bias string").
+     - vddl_loss, boot, program and every bench on the shared transient helper.
+   * - U8
+     - VHI dips 148 mV (ss_cold) and 190 mV (ff_hot) below max(VPP, VDDA) for
+       tens of ns while the selector changes side, against 50 mV.
+     - minor
+     - Reservoir 30 x 30 um (412 to 190 mV at ff_hot). Open, listed in
+       signoff/pending (note "VHI dips when the selector changes side").
+     - ``make vpp-sweep``, not a row of the sign-off run.

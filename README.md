@@ -30,61 +30,66 @@ fg_cell, fg_switches and read_mirror are drawn in Magic (layout/draw.tcl) from t
 
 ## Results
 
-Every transistor figure below comes from ngspice 45 with the sky130A models. fg_cell, fg_switches and read_mirror are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic; the "Source" column says which, and which figures come from the model. Unless a row names another run, the figures come from one whole run of `.ci/run` on a clean clone of commit bbfb974 (`signoff run` on signoff/fgtrim.toml and the three block configurations, reltol 3e-6), with the locked limits beside the clone: every configuration ended `SIGNOFF PASS`, in 26.6 minutes of wall time on 8 cores (174 CPU minutes). A whole run of f8d0e60 (which changes only the width-table script) passed as well in 26.6 minutes, and an earlier run of f5d86ed, before rst_n took the injector drain back at once, gave the same analog figures in 28.4 minutes.
+Every transistor figure below comes from ngspice 45 with the sky130A models. fg_cell, fg_switches and read_mirror are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic; the "Source" column says which, and which figures come from the model. Unless a row names another run, the figures come from one whole run of `.ci/run` on a clean clone of commit CI_COMMIT (`signoff run` on signoff/fgtrim.toml and the three block configurations, reltol 3e-6 and chgtol 3e-13), with an empty HOME and the locked limits beside the clone: every configuration ended `SIGNOFF PASS`, in CI_MINUTES minutes of wall time on 8 cores.
 
 | Row | Limit | Result | Corners and samples | Source | Status |
 |---|---|---|---|---|---|
-| Whole circuit programs from 90% to DONE, typical | DONE | DONE after 35 pulses | tt | extracted core | met |
-| Whole circuit programs from 90% to DONE | DONE | DONE after 32 to 38 (tt), 54 to 72 (ss_cold), 19 to 21 (ff_hot) pulses, the coarse and medium stages skipped after one verify each | 3 corners, nominal and 5 samples | extracted core | met |
-| Programmed error, 100 nA, VPP removed before IOUT is read | ±3% | +0.12 to +0.55% (tt), +0.01 to +0.55% (ss_cold), +0.17 to +0.42% (ff_hot) | 3 corners, nominal and 5 samples | extracted core | met |
-| Last-pulse step at 100 nA | ≤ 0.5% | 0.30% | tt | extracted core | met |
+| Whole circuit programs from 90% to DONE, typical | DONE | DONE after 36 pulses | tt | extracted core | met |
+| Whole circuit programs from 90% to DONE | DONE | DONE after 33 to 38 (tt), 59 to 69 (ss_cold), 20 to 21 (ff_hot) pulses, the coarse and medium stages skipped after one verify each | 3 corners, nominal and 5 samples | extracted core | met |
+| Programmed error, 100 nA, VPP removed before IOUT is read | ±3% | -0.13 to +0.70% (tt), -0.05 to +0.63% (ss_cold), +0.15 to +0.74% (ff_hot) | 3 corners, nominal and 5 samples | extracted core | met |
+| Last-pulse step at 100 nA | ≤ 0.5% | 0.29% | tt | extracted core | met |
 | Verify at 10 nA, ±2%, strobe 50 us after the read drain returns | 0 errors | 0 | ss_cold | extracted core | met |
-| Read disturb, 100 read phases at 85 C, 3.6 V | < 1 mV | 0.000003 mV at most (0.0005 mV before the injection-off run is subtracted) | 3 corners | extracted core | met |
+| Read disturb, 100 read phases at 85 C, 3.6 V | < 1 mV | 0.000008 mV at most (0.00008 mV before the injection-off run is subtracted) | 3 corners | extracted core | met |
 | Program-bias loop phase margin | ≥ 60° | 90.1° (tt), 96.3° (ss_cold), 87.1° (ff_hot); DC loop gain 72, 76, 65 dB | 3 corners | schematic (k = 0.9 in the deck) | met |
-| Programming current, VPP plus VDDA, whole program phase | ≤ 60 uA | 16.9 uA (peak 409 uA at a transition) | tt | extracted core | met |
-| Model pulse count from 90%, against the transistors | ±10% | 35 against 35, 0% | tt | model against extracted core | met |
-| Boot decision, strobe 100 us after the supplies settle, cell ±5%, three supply orders | 0 errors | 0; DAC current at the strobe within 0.13% of settled | 3 corners | extracted core | met |
+| Programming current, VPP plus VDDA, whole program phase | ≤ 60 uA | 18.8 uA (peak 414 uA at a transition) | tt | extracted core | met |
+| Model pulse count from 90%, against the transistors | ±10% | 36 against 36, 0% | tt | model against extracted core | met |
+| Boot decision, strobe 100 us after the supplies settle, cell ±5%, three supply orders | 0 errors | 0; DAC current at the strobe within BOOT_DAC of settled | 3 corners | extracted core | met |
 | Sequencer bench around the model | 0 failures | 0 of 304 checks | RTL | RTL and model | met |
 | Reset test in Icarus | 0 unknown outputs | 0, four power-up cases from all X | RTL | RTL | met |
 | Routing on sky130_fd_sc_hd | 0 violations | 0 | flow | OpenROAD | met |
 | Worst slack with a 5% derate, slow and fast | ≥ 0 ns | +0.619 ns (ss_100C_1v60), +0.162 ns (ff_n40C_1v95) | flow | OpenROAD | met |
-| Model, fresh cell, 1 nA to 1 uA (stretch) | ±3% | 1 nA: +187% (tt), +87% (ss_cold), +276% (ff_hot); 10 nA, 100 nA and 1 uA within 2.3% | 3 corners | model | missed at 1 nA, listed |
-| Verify at 1 nA, ±5%, 200 us (stretch) | 0 errors | 1 at every corner | 3 corners | extracted core | missed, listed |
+| Model, fresh cell, 1 nA to 1 uA (stretch) | ±3% | worst 1.13% (tt), 2.58% (ss_cold), 0.36% (ff_hot), at 1 uA; 1 nA: -0.08, -0.54, +0.10% | 3 corners | model | met |
+| Verify at 1 nA, ±5%, 200 us (stretch) | 0 errors | 0 | 3 corners | extracted core | met |
 
 The project's own rows:
 
 | Row | Limit | Result | Corners | Source | Status |
 |---|---|---|---|---|---|
-| FG drift per program phase with injection off (solver_drift), against the fine step | ≤ 5% | 1.20% (tt), 0.95% (ss_cold), 1.65% (ff_hot) | 3 corners | extracted core | met |
-| IOUT change when VPP is removed after DONE (vpp_removal) | ≤ 0.1% | 0.019 to 0.034% | 3 corners | extracted core | met |
-| CG headroom, VPP less the highest CG while injecting (cg_headroom) | ≥ 0 mV | 456 to 461 mV (394 to 487 mV over the samples) | 3 corners | extracted core | met |
+| FG drift per program phase with injection off (solver_drift), against the fine step | ≤ 5% | 0.34% (tt), 0.02% (ss_cold), 0.22% (ff_hot) | 3 corners | extracted core | met |
+| IOUT change when VPP is removed after DONE (vpp_removal) | ≤ 0.1% | 0.017 to 0.035% | 3 corners | extracted core | met |
+| CG headroom, VPP less the highest CG while injecting (cg_headroom) | ≥ 0 mV | 453 to 464 mV (425 to 481 mV over the samples) | 3 corners | extracted core | met |
+| IOUT with VPP tied to VDDA against VPP at 0 V, after DONE (vpp_tied) | ≤ 0.1% | 0.0007% (tt), 0.0004% (ss_cold), 0.0027% (ff_hot); at most 0.0027% over the samples | 3 corners | extracted core | met |
+| FG shift after VDDL falls in a coarse pulse, VPP held 1 ms (vddl_loss), in fine steps | ≤ 1 | 0.052 (tt), 0.011 (ss_cold), 0.256 (ff_hot); switches in the mission state 0.59, 0.45, 0.70 us after VDDL starts to fall | 3 corners | extracted core | met |
 | fg_cell: FG capacitance to VSS (fg_to_vss) | ≤ 0.5 fF | 0.063 fF; k 0.920 (tt), 0.940 (ss_cold), 0.903 (ff_hot) | 3 corners | extracted fg_cell | met |
 | read_mirror: SUM current within 0.2% of final after the read drain returns, 10 nA (mirror_recovery) | ≤ 5 us | 2.55 (tt), 2.05 (ss_cold), 3.10 (ff_hot) us | 3 corners | extracted read_mirror | met |
-| fg_switches: smallest break-before-make gap over the five pairs (break_before_make) | ≥ 0 ns | 3.92 (tt), 3.40 (ss_cold), 4.17 (ff_hot) ns | 3 corners | extracted fg_switches | met |
+| fg_switches: smallest break-before-make gap over the five pairs (break_before_make) | ≥ 0 ns | 3.91 (tt), 3.40 (ss_cold), 4.17 (ff_hot) ns | 3 corners | extracted fg_switches | met |
 
-The drawn blocks pass DRC (KLayout and Magic, zero errors) and LVS (netgen): fg_cell 776 um², fg_switches 4152 um², read_mirror 1141 um².
+The drawn blocks pass DRC (KLayout and Magic, zero errors) and LVS (netgen): fg_cell 776 um², fg_switches 17,809 um² (with a 30 x 30 um reservoir capacitor on VHI), read_mirror 1141 um².
 
-Four planted faults, each a patch applied to a copy, are caught in the same run:
+Two figures the sign-off run does not judge are still open and stand in `signoff/pending`: VHI leaves max(VPP, VDDA) by up to 190 mV for tens of ns while the selector changes side (`make vpp-sweep`, against 50 mV), and the read mirror's output differs by 0.12 to 0.18% between verify and mission against the plan's 0.1% budget.
+
+Five planted faults, each a patch applied to a copy, are caught in the same run:
 - Layout: fg_cell's VWP shield under the FG wire is strapped to VSS instead of the read FET's guard ring. DRC and LVS still pass, and fg_to_vss reads 1.46 fF.
 - Circuit: the OTA's Miller capacitor is made 16 times smaller in area, and the bias-loop phase margin falls to 37 to 42°.
 - Circuit, moving a figure of the model: the DAC's reference diode is drawn with 15 fingers instead of 16, so code 16 gives 6.7% more than IREF (the model takes the DAC's bits from the same block). verify_10n makes a wrong decision at ss_cold.
+- Supply: the VDDL monitor's output is left unconnected from the level shifters, so losing VDDL in a pulse leaves the switches in the program state. vddl_loss reads thousands of fine steps.
 - Logic: the medium code is written as code - (code >> 3). The sequencer bench fails 33 checks.
 
 ### Run time
 
-The longest program transient is ss_cold mismatch sample 2, 816 CPU seconds (13.6 minutes), against the 20 CPU minutes aimed at. The ss_cold runs take 612 to 816 s, the tt runs 361 to 430 s and the ff_hot runs 212 to 234 s, and the model bench's own transistor run at tt 404 s. The program bench prints each run's CPU time as cpu_s.
+The program transient costs 1,610 time points a pulse at tt (1,610 to 1,623 over the samples), 1,664 to 1,683 at ss_cold and 1,639 to 1,646 at ff_hot, which the program bench prints as points_per_pulse beside cpu_s. The ss_cold runs take 565 to 672 CPU s, the tt runs 284 to 335 s and the ff_hot runs 174 to 217 s, and the model bench's own transistor run at tt 366 s.
 
 What changed the time since the first circuit (525 CPU s at tt, 19 to 55 minutes at ss_cold, CI 63 minutes):
 - The DAC became one fingered stack a bit, 93 MOSFETs against 517.
-- reltol went from 1e-4 to 3e-6 for the drift row. On the code-31 run at ff_hot, 3e-6 costs 23% more CPU than 5e-6 (378 against 308 s).
-- The program bench sets `xtrtol=3` against the false charge that the forced trtol of 1 left (see the notes below). At tt it cut the run from 551 to 438 CPU s. `xtrtol=7` blew up one CI run at a switch step, as it had a run of the first circuit.
-- Gear integration was tried on the drift bench at ff_hot and gave 9.8% drift against 3.4% with the trapezoidal rule at 5e-6. The number of time points at each switch step (about 120 in the first circuit) was not reduced.
+- reltol went from 1e-4 to 3e-6 for the drift row, which also set the floor of ngspice's charge test (reltol times chgtol) 30 times lower, so every small node of the level shifters and gate drivers was resolved to 3e-20 C at each switch step. chgtol 3e-13 puts that floor back where reltol 1e-4 had it, while reltol still governs the FG's false charge. At tt the pulse went from 3,471 to 1,469 points and the run from 353 to 173 CPU s, and the false charge fell from -7.7 to +3.3 uV a pulse (doc/step-cost.md, which also lists the edge rates, damping, integration methods and tolerances tried). The tt run now stops two pulses later, since the false charge no longer adds 3% to each step. Its error moved from +0.12% to +0.27% with that change alone and is +0.13% with the supply circuits of this release. Over the samples the error moved by up to one fine step (0.3%), more than the 0.1% aimed at.
+- The program bench sets `xtrtol=3` against the false charge that the forced trtol of 1 left (see the notes below).
+- The DAC assist and VHI selector changes that followed raised the tt pulse from 1,469 to 1,610 points.
 
 ### Other recorded runs
 
 | Run | Command | Result | Source |
 |---|---|---|---|
-| Stage ladder from a fresh cell, codes 8 to 31 | `make model-ladder` | every code at DONE at every corner, nominal and 5 samples; at most 157 coarse, 113 medium and 142 fine pulses (ss_cold); programming time up to 58 ms (tt), 455 ms (ss_cold), 11.5 ms (ff_hot); at 2.5 times the rate no stage crosses the next code (doc/model-ladder.md) | model |
+| Stage ladder from a fresh cell, codes 8 to 31 | `make model-ladder` | every code at DONE at every corner, nominal and 5 samples; worst error 0.40% (tt), 0.22% (ss_cold), 0.59% (ff_hot) nominal and at most 1.18% over the samples; at most 163 coarse, 110 medium and 141 fine pulses (ss_cold); programming time up to 57.8 ms (tt), 470 ms (ss_cold), 11.4 ms (ff_hot); at 2.5 times the rate no stage crosses the next code (doc/model-ladder.md). Run with the DAC bits from single-finger stacks, before the VHI selector went in | model |
 | 1 uA decade from 90% at ss_cold | `make program-1u` | start at 85% (calibration short), no DONE within the 120-pulse window at 0.11% a pulse, CG within 7.9 mV of VPP, 1191 CPU s | extracted core |
 | Comparator offset, untrimmed | `make cmp-offset` | 100 nA timing: mean +44 pA, sigma 96 pA over 100 samples at tt; 10 nA timing: +15 pA, 34 pA (doc/read-path-figures.md) | schematic comparator |
 | Noise of a 10 nA decision | `make verify-noise` | 10.5 pA rms at tt, 19 sigma of the 0.2 nA overdrive (estimate from .noise) | extracted cell and mirror, schematic DAC and comparator |
@@ -94,8 +99,11 @@ What changed the time since the first circuit (525 CPU s at tt, 19 to 55 minutes
 | Crossing corners | `make crossings` | see doc/crossings.md (before the staged sequencer) | schematic, fg_cell extracted (verify at 10 nA rerun with the whole core extracted) |
 | Injection width table | `make width-table` | tables/t_inject.csv, 9 points, 4 decades each | schematic, every block |
 | DAC start-up and matching | `make dac-start` | code 16 within 0.06% of settled 100 us after VDDA settles | schematic DAC |
+| VHI and IOUT over VPP in mission mode | `make vpp-sweep` | VHI within 37 mV of max(VPP, VDDA) away from the selector's change of side, but 148.2 mV (ss_cold) and 189.8 mV (ff_hot) below it for tens of ns at the change; tt read 35 mV before the reservoir grew to 30 x 30 um and was not rerun after. | schematic top level, extracted fg_switches |
 
 The mission-supply, temperature-drift, offset and noise benches are not rows of the specification, so the sign-off run does not run them.
+
+The program-1u, code-31, offset, noise, temperature-drift and mission-supply runs, and the crossing table apart from its DAC rows, were made on the circuits before the VHI selector, the VDDL monitor and the DAC assist change, and were not rerun after them.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints. The review of the plan and of the first circuit, with the run that covers each finding, is in doc/design_review.rst, and each design failure met on the way has a note in doc/failures/.
 
