@@ -502,6 +502,16 @@ here while closing those rows.
      - VHI dips 148 mV (ss_cold) and 190 mV (ff_hot) below max(VPP, VDDA) for
        tens of ns while the selector changes side, against 50 mV.
      - minor
-     - Reservoir 30 x 30 um (412 to 190 mV at ff_hot). Open, listed in
-       signoff/pending (note "VHI dips when the selector changes side").
+     - A 30 x 30 um reservoir took ff_hot from 412 to 49 mV, and the override
+       pFETs of U9 raised it to 190 mV. Open, listed in signoff/pending (note
+       "VHI dips when the selector changes side").
      - ``make vpp-sweep``, not a row of the sign-off run.
+   * - U9
+     - With the selector's comparator lagging a fast VPP edge at ff_hot, VDDA
+       fed the program pin through XSEL2 and XSELP while VPP was removed (VPP
+       52 mV above its source).
+     - major
+     - Two pFETs take each added switch off at once when its supply falls a
+       threshold below the other (note "Path from VDDA into VPP while VPP is
+       removed").
+     - program bench's supply check at every corner and sample.
