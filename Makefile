@@ -3,7 +3,7 @@ SHELL := bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout-plots program test unit smoke signoff width-table crossings program-code31 program-ss-cold mission-supply vpp-sweep dac-start cmp-offset verify-noise model-ladder program-1u temp-drift plots flow clean
+.PHONY: all layout layout-plots program test unit smoke signoff width-table crossings program-code31 program-ss-cold mission-supply vpp-sweep vpp-edges dac-start cmp-offset verify-noise model-ladder program-1u temp-drift plots flow clean
 
 all: build/hci.osdi build/fgtrim_seq.vvp layout
 
@@ -108,6 +108,10 @@ mission-supply: all
 # VHI, pin currents and IOUT over VPP from 0 to 5.5 V in mission mode
 vpp-sweep: all
 	signoff sim sweeps/fgtrim_sweeps.toml vpp_sweep --corner tt,ss_cold,ff_hot --samples 0
+
+# VHI and the pin currents on 4 V/us VPP edges in mission mode
+vpp-edges: all
+	signoff sim sweeps/fgtrim_sweeps.toml vpp_edges --corner tt,ss_cold,ff_hot --samples 0
 
 # the stage ladder in the model from a fresh cell, codes 8 to 31, nominal and five samples a corner
 model-ladder: all

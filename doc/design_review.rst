@@ -499,13 +499,15 @@ here while closing those rows.
        program-bias string").
      - vddl_loss, boot, program and every bench on the shared transient helper.
    * - U8
-     - VHI dips 148 mV (ss_cold) and 190 mV (ff_hot) below max(VPP, VDDA) for
-       tens of ns while the selector changes side, against 50 mV.
+     - VHI dipped 148 mV (ss_cold) and 190 mV (ff_hot) below max(VPP, VDDA)
+       for tens of ns while the selector changed side, against 50 mV.
      - minor
-     - A 30 x 30 um reservoir took ff_hot from 412 to 49 mV, and the override
-       pFETs of U9 raised it to 190 mV. Open, listed in signoff/pending (note
-       "VHI dips when the selector changes side").
-     - ``make vpp-sweep``, not a row of the sign-off run.
+     - A 30 x 30 um reservoir, then the incoming switch closing first with the
+       Schmitt trigger starved: 41.5, 32.0 and 51.7 mV (tt, ss_cold, ff_hot).
+       The overlap passes up to 126 uA between VPP and VDDA on a 4 V/us VPP
+       edge. Both open, listed in signoff/pending (note "VHI dips when the
+       selector changes side").
+     - ``make vpp-sweep`` and ``make vpp-edges``, not rows of the sign-off run.
    * - U9
      - With the selector's comparator lagging a fast VPP edge at ff_hot, VDDA
        fed the program pin through XSEL2 and XSELP while VPP was removed (VPP

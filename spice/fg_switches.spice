@@ -24,38 +24,46 @@ XBIASN BIAS BIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd
 * common-gate comparator
 * REF sits one Vsg below VDDA. CMP rises once XCMPP, with its source on VPP,
 * carries more than XSINKP. XSINKP is 1.08 times XSINKD, and XSINKH adds a
-* quarter more until VDDA is given up, so the comparator leaves VDDA near +22 mV
+* fifth more until VDDA is given up, so the comparator leaves VDDA near +21 mV
 * and returns near +3 mV (sigma about 3.4 mV). The pair is long and narrow
 * for matching with little drain overlap onto REF.
 XCMPD REF REF VDDA VHI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCMPP CMP REF VPP VHI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSINKD REF BIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=16 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XSINKP CMP BIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.82 l=16 ad=0.528 as=0.528 pd=4.22 ps=4.22
-XSINKH CMP BIAS HOLD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSINKH CMP BIAS HOLD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XHOLD HOLD PICKD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Schmitt trigger
-* CMP moves slowly, so the trigger gives the switch drivers one fast edge and
-* their dead time stays a few ns. XSTARVE limits its current to about 2 uA
-* while CMP passes through the middle.
-XTRIGP1 TRIGP CMP VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* CMP moves slowly, so the trigger gives the switch drivers one edge. CMP
+* spends microseconds between the trip points, and the current the trigger
+* draws then flows through the closed switch and lowers VHI. XSTARVE and
+* XSTARVEP limit it to about 1 to 2 uA on each side.
+XTRIGP1 TRIGP CMP STARVEP VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTRIGP2 PICKD CMP TRIGP VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTRIGP3 VSS PICKD TRIGP VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTRIGN1 TRIGN CMP STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTRIGN2 PICKD CMP TRIGN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTRIGN3 VHI PICKD TRIGN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSTARVE STARVE BIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPICKP PICKP PICKD VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPICKN PICKP PICKD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSTARVEP STARVEP BIAS VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ was 12 uA at ff_hot
+XSTARVE STARVE BIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ was 7 uA at ff_hot
+* PICKP switches with PICKD still near 2.3 V, the NANDs near 1.3 V, so the
+* incoming switch closes before the outgoing one opens. At the change of side
+* the supplies differ by under 35 mV, and the overlap passes a few uA for
+* tens of ns. A gap instead leaves VHI on the reservoir while the trigger and
+* drivers draw from it. The long XPICKN limits the crowbar current.
+XPICKP PICKP PICKD VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPICKN PICKP PICKD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * switch drivers
 * Each is a NAND of the pick and its own supply, so a switch never closes onto
-* an absent supply. Strong pull-up and long pull-down give break-before-make.
-XDSELP1 GSELP PICKP VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* an absent supply. The pull-ups are as weak as the pull-downs, which puts the
+* trip point low and lets the overrides win.
+XDSELP1 GSELP PICKP VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDSELP2 GSELP VPP VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDSELP3 GSELP PICKP NSELP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDSELP4 NSELP VPP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDSELD1 GSELD PICKD VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDSELD1 GSELD PICKD VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDSELD2 GSELD VDDA VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDSELD3 GSELD PICKD NSELD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDSELD4 NSELD VDDA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

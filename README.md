@@ -64,9 +64,9 @@ The project's own rows:
 | read_mirror: SUM current within 0.2% of final after the read drain returns, 10 nA (mirror_recovery) | ≤ 5 us | 2.55 (tt), 2.05 (ss_cold), 3.10 (ff_hot) us | 3 corners | extracted read_mirror | met |
 | fg_switches: smallest break-before-make gap over the five pairs (break_before_make) | ≥ 0 ns | 3.91 (tt), 3.40 (ss_cold), 4.17 (ff_hot) ns | 3 corners | extracted fg_switches | met |
 
-The drawn blocks pass DRC (KLayout and Magic, zero errors) and LVS (netgen): fg_cell 776 um², fg_switches 17,809 um² (with a 30 x 30 um reservoir capacitor on VHI), read_mirror 1141 um².
+The drawn blocks pass DRC (KLayout and Magic, zero errors) and LVS (netgen): fg_cell 776 um², fg_switches 18,821 um² (with a 30 x 30 um reservoir capacitor on VHI), read_mirror 1141 um².
 
-Two figures the sign-off run does not judge are still open and stand in `signoff/pending`: VHI leaves max(VPP, VDDA) by up to 190 mV for tens of ns while the selector changes side (`make vpp-sweep`, against 50 mV), and the read mirror's output differs by 0.12 to 0.18% between verify and mission against the plan's 0.1% budget.
+Three figures the sign-off run does not judge are still open and stand in `signoff/pending`: VHI leaves max(VPP, VDDA) by up to 51.7 mV at ff_hot for tens of ns while the selector changes side in a slow sweep (`make vpp-sweep`, against 50 mV), up to 126 uA passes between VPP and VDDA for about 100 ns on a 4 V/us VPP edge (`make vpp-edges`), and the read mirror's output differs by 0.12 to 0.18% between verify and mission against the plan's 0.1% budget.
 
 Five planted faults, each a patch applied to a copy, are caught in the same run:
 - Layout: fg_cell's VWP shield under the FG wire is strapped to VSS instead of the read FET's guard ring. DRC and LVS still pass, and fg_to_vss reads 1.46 fF.
@@ -99,7 +99,8 @@ What changed the time since the first circuit (525 CPU s at tt, 19 to 55 minutes
 | Crossing corners | `make crossings` | see doc/crossings.md (before the staged sequencer) | schematic, fg_cell extracted (verify at 10 nA rerun with the whole core extracted) |
 | Injection width table | `make width-table` | tables/t_inject.csv, 9 points, 4 decades each | schematic, every block |
 | DAC start-up and matching | `make dac-start` | code 16 within 0.06% of settled 100 us after VDDA settles | schematic DAC |
-| VHI and IOUT over VPP in mission mode | `make vpp-sweep` | VHI within 37 mV of max(VPP, VDDA) away from the selector's change of side, but 148.2 mV (ss_cold) and 189.8 mV (ff_hot) below it for tens of ns at the change; tt read 35 mV before the reservoir grew to 30 x 30 um and was not rerun after. | schematic top level, extracted fg_switches |
+| VHI and IOUT over VPP in mission mode | `make vpp-sweep` | VHI within 41.5 mV (tt), 32.0 mV (ss_cold) and 51.7 mV (ff_hot) of max(VPP, VDDA), the worst at the selector's change of side; at most 0.002 uA out of the VPP pin and 1.35 uA out of the VDDA pin; IOUT with VPP tied to VDDA within 0.00003% of VPP at 0 V | schematic top level, extracted fg_switches |
+| VHI and pin currents on 4 V/us VPP edges | `make vpp-edges` | VHI up to 0.87 to 1.05 V below the higher supply on the rising edge and 0.79 to 0.97 V on the falling edge, for about 100 ns; up to 126 uA into VDDA (rising) and 64 uA out of the VPP pin (falling) at ff_hot | schematic top level, extracted fg_switches |
 
 The mission-supply, temperature-drift, offset and noise benches are not rows of the specification, so the sign-off run does not run them.
 
@@ -132,6 +133,7 @@ Longer sweeps are make targets whose results are recorded above or in doc/:
 | `make program-ss-cold` | the program bench at ss_cold with five samples, the longest runs |
 | `make mission-supply`, `make dac-start` | IOUT against VDDA, and the DAC start-up and matching decks |
 | `make vpp-sweep` | VHI, the VPP and VDDA pin currents and IOUT over VPP from 0 to 5.5 V and back in mission mode |
+| `make vpp-edges` | VHI and the pin currents on 4 V/us VPP edges in mission mode |
 | `make flow` | the sequencer through the OpenROAD flow, as the seq_flow bench runs it |
 | `make layout-plots`, `make plots` | the layout pictures in doc/layout and the datasheet's curves in doc/datasheet |
 

@@ -45,7 +45,9 @@ The sequencer's pins, all on VDDL:
 
 ## Supplies
 
-The supplies may come up and go down in any order. VHI, the internal supply of the switch wells and of the five level shifters on the program side, follows the higher of VPP and VDDA. A small comparator on VHI selects VDDA until VPP is about 22 mV above it (15 to 38 mV over corners and mismatch) and returns near +3 mV, so VPP tied to VDDA reads from VDDA. No current path joins VPP and VDDA in either direction, and VDDA never feeds the program pin.
+The supplies may come up and go down in any order. VHI, the internal supply of the switch wells and of the five level shifters on the program side, follows the higher of VPP and VDDA. A small comparator on VHI selects VDDA until VPP is about 21 mV above it (tt) and returns near +3 mV, so VPP tied to VDDA reads from VDDA. Over corners and 40 mismatch samples the upper threshold was 15 to 38 mV, measured before its hold sink was lengthened by a quarter. No static current path joins VPP and VDDA. At the change of side the incoming switch closes just before the outgoing one opens, which keeps VHI up and passes a few uA from VPP into VDDA for tens of ns in a slow sweep.
+
+VPP should move slowly through the band from VDDA to VDDA + 1 V. On a 4 V/us edge the comparator lags, and for about 100 ns VHI leaves the higher supply by up to 1 V and tens of uA pass between VPP and VDDA (table below). Edges between 0.5 mV/us (the sweep) and 4 V/us were not simulated.
 
 A monitor on VHI watches VDDL. When VDDL falls below about 0.8 V it pulls every level shifter's output low, which is the mission state that test_en low also forces, so no switch can stay in the program state without the logic. The switches are back in the mission state 0.45 to 0.70 us after VDDL starts to fall, whatever VPP does.
 
@@ -59,7 +61,10 @@ Losing VDDL first in the middle of a pulse is safe but not recommended. It moves
 |---|---|---|---|---|
 | IOUT with VPP tied to VDDA against VPP at 0 V | 0.0007% | 0.0004% | 0.0027% | extracted core, program |
 | FG shift with VDDL lost in a coarse pulse, VPP held 1 ms (fine steps) | 0.052 | 0.011 | 0.256 | extracted core, vddl_loss |
-| Static current of the VHI selector's comparator, mission mode | 0.27 uA | 0.15 uA | 0.40 uA | schematic fg_switches |
+| VHI below max(VPP, VDDA) in a slow VPP sweep, worst | 41.5 mV | 32.0 mV | 51.7 mV | schematic top level, extracted fg_switches, make vpp-sweep |
+| Current from the part into VDDA, VPP rising at 4 V/us | 87 uA | 62 uA | 126 uA | same, make vpp-edges |
+| Current out through the VPP pin, VPP falling at 4 V/us | 44 uA | 22 uA | 64 uA | same, make vpp-edges |
+| Static current of the VHI selector's comparator, mission mode | 0.28 uA | 0.16 uA | 0.41 uA | schematic fg_switches, kit process corner at the corner's temperature and VDDA |
 
 The VDDL monitor draws 27 nA from VHI at 3.3 V and 0.44 uA at 5.25 V (tt, schematic bias_gen).
 
