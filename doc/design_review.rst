@@ -443,7 +443,7 @@ here while closing those rows.
        reltol 1e-4 had. Edge rates, node capacitance, trapezoidal damping and
        gear did not help (note "Cost of a switch step").
      - program bench prints points_per_pulse: 1,610 at tt with every change of
-       this review in (1,610 to 1,683 over the corners and samples);
+       this review in (1,609 to 1,688 over the corners and samples);
        solver_drift at every corner; CI wall time in the README.
    * - U1
      - The smoke target's level-shifter check matched any value below 1 V (its

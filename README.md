@@ -30,35 +30,35 @@ fg_cell, fg_switches and read_mirror are drawn in Magic (layout/draw.tcl) from t
 
 ## Results
 
-Every transistor figure below comes from ngspice 45 with the sky130A models. fg_cell, fg_switches and read_mirror are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic; the "Source" column says which, and which figures come from the model. Unless a row names another run, the figures come from one whole run of `.ci/run` on a clean clone of commit CI_COMMIT (`signoff run` on signoff/fgtrim.toml and the three block configurations, reltol 3e-6 and chgtol 3e-13), with an empty HOME and the locked limits beside the clone: every configuration ended `SIGNOFF PASS`, in CI_MINUTES minutes of wall time on 8 cores.
+Every transistor figure below comes from ngspice 45 with the sky130A models. fg_cell, fg_switches and read_mirror are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic; the "Source" column says which, and which figures come from the model. Unless a row names another run, the figures come from one whole run of `.ci/run` on a clean clone of commit fdf67b4 (`signoff run` on signoff/fgtrim.toml and the three block configurations, reltol 3e-6 and chgtol 3e-13), with an empty HOME and the locked limits beside the clone: every configuration ended `SIGNOFF PASS`, in 28.5 minutes of wall time on 8 cores. The run before it, of commit 9759922 with the earlier selector drivers and without the string check, passed in 26.0 minutes.
 
 | Row | Limit | Result | Corners and samples | Source | Status |
 |---|---|---|---|---|---|
 | Whole circuit programs from 90% to DONE, typical | DONE | DONE after 36 pulses | tt | extracted core | met |
-| Whole circuit programs from 90% to DONE | DONE | DONE after 33 to 38 (tt), 59 to 69 (ss_cold), 20 to 21 (ff_hot) pulses, the coarse and medium stages skipped after one verify each | 3 corners, nominal and 5 samples | extracted core | met |
-| Programmed error, 100 nA, VPP removed before IOUT is read | ±3% | -0.13 to +0.70% (tt), -0.05 to +0.63% (ss_cold), +0.15 to +0.74% (ff_hot) | 3 corners, nominal and 5 samples | extracted core | met |
+| Whole circuit programs from 90% to DONE | DONE | DONE after 33 to 39 (tt), 59 to 80 (ss_cold), 19 to 21 (ff_hot) pulses, the coarse and medium stages skipped after one verify each | 3 corners, nominal and 5 samples | extracted core | met |
+| Programmed error, 100 nA, VPP removed before IOUT is read | ±3% | -0.08 to +0.77% (tt), -0.13 to +0.77% (ss_cold), +0.10 to +0.73% (ff_hot) | 3 corners, nominal and 5 samples | extracted core | met |
 | Last-pulse step at 100 nA | ≤ 0.5% | 0.29% | tt | extracted core | met |
 | Verify at 10 nA, ±2%, strobe 50 us after the read drain returns | 0 errors | 0 | ss_cold | extracted core | met |
-| Read disturb, 100 read phases at 85 C, 3.6 V | < 1 mV | 0.000008 mV at most (0.00008 mV before the injection-off run is subtracted) | 3 corners | extracted core | met |
+| Read disturb, 100 read phases at 85 C, 3.6 V | < 1 mV | 0.0000007 mV at most (0.00007 mV before the injection-off run is subtracted) | 3 corners | extracted core | met |
 | Program-bias loop phase margin | ≥ 60° | 90.1° (tt), 96.3° (ss_cold), 87.1° (ff_hot); DC loop gain 72, 76, 65 dB | 3 corners | schematic (k = 0.9 in the deck) | met |
 | Programming current, VPP plus VDDA, whole program phase | ≤ 60 uA | 18.8 uA (peak 414 uA at a transition) | tt | extracted core | met |
 | Model pulse count from 90%, against the transistors | ±10% | 36 against 36, 0% | tt | model against extracted core | met |
-| Boot decision, strobe 100 us after the supplies settle, cell ±5%, three supply orders | 0 errors | 0; DAC current at the strobe within BOOT_DAC of settled | 3 corners | extracted core | met |
+| Boot decision, strobe 100 us after the supplies settle, cell ±5%, three supply orders | 0 errors | 0; DAC current at the strobe within 0.06% of settled | 3 corners | extracted core | met |
 | Sequencer bench around the model | 0 failures | 0 of 304 checks | RTL | RTL and model | met |
 | Reset test in Icarus | 0 unknown outputs | 0, four power-up cases from all X | RTL | RTL | met |
 | Routing on sky130_fd_sc_hd | 0 violations | 0 | flow | OpenROAD | met |
 | Worst slack with a 5% derate, slow and fast | ≥ 0 ns | +0.619 ns (ss_100C_1v60), +0.162 ns (ff_n40C_1v95) | flow | OpenROAD | met |
-| Model, fresh cell, 1 nA to 1 uA (stretch) | ±3% | worst 1.13% (tt), 2.58% (ss_cold), 0.36% (ff_hot), at 1 uA; 1 nA: -0.08, -0.54, +0.10% | 3 corners | model | met |
+| Model, fresh cell, 1 nA to 1 uA (stretch) | ±3% | worst 1.15% (tt) and 2.53% (ss_cold) at 1 uA, 0.47% (ff_hot) at 10 nA; 1 nA: -0.15, -0.58, +0.30% | 3 corners | model | met |
 | Verify at 1 nA, ±5%, 200 us (stretch) | 0 errors | 0 | 3 corners | extracted core | met |
 
 The project's own rows:
 
 | Row | Limit | Result | Corners | Source | Status |
 |---|---|---|---|---|---|
-| FG drift per program phase with injection off (solver_drift), against the fine step | ≤ 5% | 0.34% (tt), 0.02% (ss_cold), 0.22% (ff_hot) | 3 corners | extracted core | met |
-| IOUT change when VPP is removed after DONE (vpp_removal) | ≤ 0.1% | 0.017 to 0.035% | 3 corners | extracted core | met |
-| CG headroom, VPP less the highest CG while injecting (cg_headroom) | ≥ 0 mV | 453 to 464 mV (425 to 481 mV over the samples) | 3 corners | extracted core | met |
-| IOUT with VPP tied to VDDA against VPP at 0 V, after DONE (vpp_tied) | ≤ 0.1% | 0.0007% (tt), 0.0004% (ss_cold), 0.0027% (ff_hot); at most 0.0027% over the samples | 3 corners | extracted core | met |
+| FG drift per program phase with injection off (solver_drift), against the fine step | ≤ 5% | 0.35% (tt), 0.04% (ss_cold), 0.49% (ff_hot) | 3 corners | extracted core | met |
+| IOUT change when VPP is removed after DONE (vpp_removal) | ≤ 0.1% | 0.019 to 0.033% nominal, 0.017 to 0.038% over the samples | 3 corners | extracted core | met |
+| CG headroom, VPP less the highest CG while injecting (cg_headroom) | ≥ 0 mV | 453 to 464 mV (419 to 535 mV over the samples) | 3 corners | extracted core | met |
+| IOUT with VPP tied to VDDA against VPP at 0 V, after DONE (vpp_tied) | ≤ 0.1% | 0.0003% (tt), 0.0009% (ss_cold), 0.0003% (ff_hot); at most 0.0034% over the samples | 3 corners | extracted core | met |
 | FG shift after VDDL falls in a coarse pulse, VPP held 1 ms (vddl_loss), in fine steps | ≤ 1 | 0.052 (tt), 0.011 (ss_cold), 0.256 (ff_hot); switches in the mission state 0.59, 0.45, 0.70 us after VDDL starts to fall | 3 corners | extracted core | met |
 | fg_cell: FG capacitance to VSS (fg_to_vss) | ≤ 0.5 fF | 0.063 fF; k 0.920 (tt), 0.940 (ss_cold), 0.903 (ff_hot) | 3 corners | extracted fg_cell | met |
 | read_mirror: SUM current within 0.2% of final after the read drain returns, 10 nA (mirror_recovery) | ≤ 5 us | 2.55 (tt), 2.05 (ss_cold), 3.10 (ff_hot) us | 3 corners | extracted read_mirror | met |
@@ -77,11 +77,11 @@ Five planted faults, each a patch applied to a copy, are caught in the same run:
 
 ### Run time
 
-The program transient costs 1,610 time points a pulse at tt (1,610 to 1,623 over the samples), 1,664 to 1,683 at ss_cold and 1,639 to 1,646 at ff_hot, which the program bench prints as points_per_pulse beside cpu_s. The ss_cold runs take 565 to 672 CPU s, the tt runs 284 to 335 s and the ff_hot runs 174 to 217 s, and the model bench's own transistor run at tt 366 s.
+The program transient costs 1,610 time points a pulse at tt (1,620 to 1,625 over the samples), 1,668 to 1,688 at ss_cold and 1,637 to 1,654 at ff_hot, which the program bench prints as points_per_pulse beside cpu_s. The ss_cold runs take 600 to 818 CPU s, the tt runs 298 to 346 s and the ff_hot runs 207 to 228 s, and the model bench's own transistor run at tt 318 s.
 
 What changed the time since the first circuit (525 CPU s at tt, 19 to 55 minutes at ss_cold, CI 63 minutes):
 - The DAC became one fingered stack a bit, 93 MOSFETs against 517.
-- reltol went from 1e-4 to 3e-6 for the drift row, which also set the floor of ngspice's charge test (reltol times chgtol) 30 times lower, so every small node of the level shifters and gate drivers was resolved to 3e-20 C at each switch step. chgtol 3e-13 puts that floor back where reltol 1e-4 had it, while reltol still governs the FG's false charge. At tt the pulse went from 3,471 to 1,469 points and the run from 353 to 173 CPU s, and the false charge fell from -7.7 to +3.3 uV a pulse (doc/step-cost.md, which also lists the edge rates, damping, integration methods and tolerances tried). The tt run now stops two pulses later, since the false charge no longer adds 3% to each step. Its error moved from +0.12% to +0.27% with that change alone and is +0.13% with the supply circuits of this release. Over the samples the error moved by up to one fine step (0.3%), more than the 0.1% aimed at.
+- reltol went from 1e-4 to 3e-6 for the drift row, which also set the floor of ngspice's charge test (reltol times chgtol) 30 times lower, so every small node of the level shifters and gate drivers was resolved to 3e-20 C at each switch step. chgtol 3e-13 puts that floor back where reltol 1e-4 had it, while reltol still governs the FG's false charge. At tt the pulse went from 3,471 to 1,469 points and the run from 353 to 173 CPU s, and the false charge fell from -7.7 to +3.3 uV a pulse (doc/step-cost.md, which also lists the edge rates, damping, integration methods and tolerances tried). The tt run now stops two pulses later, since the false charge no longer adds 3% to each step. Its error moved from +0.12% to +0.27% with that change alone and is +0.10% with the supply circuits of this release. Over the samples the errors moved by up to one fine step (0.3%), more than the 0.1% aimed at, and the mismatch samples themselves drew different values once devices were added to fg_switches.
 - The program bench sets `xtrtol=3` against the false charge that the forced trtol of 1 left (see the notes below).
 - The DAC assist and VHI selector changes that followed raised the tt pulse from 1,469 to 1,610 points.
 
@@ -187,5 +187,6 @@ The injection width comes from `tables/t_inject.csv` by VPP, temperature and tar
 - Once a deck holds XSPICE devices, ngspice forces trtol to 1, and the extra time points left about 9% of a fine step of false charge in each pulse of the program bench, which the drift bench (no XSPICE device) did not show. The program bench sets `xtrtol=3`, which brings the step within about 1% of the converged one. `xtrtol=7` did as well but blew up one CI run (doc/failures/program-bench-trtol.md).
 - The model bench takes the model's parameters from block simulations at the corner: the read FET's curve, one mission-mode transient of the read path for its scale, the read mirror's SUM against IOUT, the DAC's bits, the comparator's offset by bisection, and two short transients of the program path for the injection step near the target and in a fresh cell. It then programs from the transistor bench's own 90% start and compares pulse counts.
 - The program bench rejects a record in which FG, CG or VWP leaves the supplies by more than 0.7 V, a supply node leaves its source by more than 50 mV, or one pulse's FG step is more than three times the run's median.
+- The kit's xhigh_po model conducts less at very high voltage, so the program-bias string has a false solution with its inner nodes at tens of volts either way, which Newton can reach after a long time step. Every top-level bench saves VREF, NS and the string's inner nodes and fails a record in which one leaves the supplies by more than 0.7 V. The boot decks and the VDDL fall of vddl_loss are crossed in steps of at most 50 ns (doc/failures/prog-bias-false-solution.md).
 - The tester clock reaches the RTL alone, so the benches drive it as a digital oscillator. Every control that reaches an analog block leaves the RTL through a bridge with 5 ns edges and passes through the level shifters' own inverters on VDDL.
 - The Icarus shim of d_cosim prints "time reversal" when ngspice rejects a time point just after a clock edge. These lines are counted (cosim_time_reversals) and not taken as a failed run. Any other error fails the bench.

@@ -59,7 +59,7 @@ Losing VDDL first in the middle of a pulse is safe but not recommended. It moves
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| IOUT with VPP tied to VDDA against VPP at 0 V | 0.0007% | 0.0004% | 0.0027% | extracted core, program |
+| IOUT with VPP tied to VDDA against VPP at 0 V | 0.0003% | 0.0009% | 0.0003% | extracted core, program |
 | FG shift with VDDL lost in a coarse pulse, VPP held 1 ms (fine steps) | 0.052 | 0.011 | 0.256 | extracted core, vddl_loss |
 | VHI below max(VPP, VDDA) in a slow VPP sweep, worst | 41.5 mV | 32.0 mV | 51.7 mV | schematic top level, extracted fg_switches, make vpp-sweep |
 | Current from the part into VDDA, VPP rising at 4 V/us | 87 uA | 62 uA | 126 uA | same, make vpp-edges |
@@ -111,9 +111,9 @@ A fresh cell reaches DONE at every code from 8 to 31 at every corner in the mode
 
 | Corner | From a fresh cell, codes 8 to 31 (model) | From 90% of 100 nA (transistors) |
 |---|---|---|
-| tt | 50.5 to 57.8 ms | 36 pulses (33 to 38 over 5 samples) |
-| ss_cold | 380 to 470 ms | 67 pulses (59 to 69) |
-| ff_hot | 10.3 to 11.4 ms | 21 pulses (20 to 21) |
+| tt | 50.5 to 57.8 ms | 36 pulses (33 to 39 over 5 samples) |
+| ss_cold | 380 to 470 ms | 67 pulses (59 to 80) |
+| ff_hot | 10.3 to 11.4 ms | 21 pulses (19 to 21) |
 
 ## Results
 
@@ -121,25 +121,25 @@ Source says whether a figure comes from the model, the schematic or the extracte
 
 | Figure | Result | Conditions | Source | Run |
 |---|---|---|---|---|
-| Programmed error, 100 nA (limit ±3%) | -0.13 to +0.70% (tt), -0.05 to +0.63% (ss_cold), +0.15 to +0.74% (ff_hot) | from 90% of target, nominal and 5 mismatch samples a corner, VPP removed before IOUT is read | extracted core | CI, program |
-| Last-pulse step at 100 nA (limit 0.5%, tt) | 0.29% (tt nominal), 0.27 to 0.31% (tt samples), 0.48 to 0.56% (ff_hot) | share of the target | extracted core | CI, program |
+| Programmed error, 100 nA (limit ±3%) | -0.08 to +0.77% (tt), -0.13 to +0.77% (ss_cold), +0.10 to +0.73% (ff_hot) | from 90% of target, nominal and 5 mismatch samples a corner, VPP removed before IOUT is read | extracted core | CI, program |
+| Last-pulse step at 100 nA (limit 0.5%, tt) | 0.29% (tt nominal), 0.26 to 0.30% (tt samples), 0.47 to 0.53% (ff_hot) | share of the target | extracted core | CI, program |
 | Comparator offset, untrimmed, 100 nA verify (16 us) | mean +44 pA, sigma 96 pA (0.10% of the target), worst +363 pA | tt, 100 samples; ss_cold and ff_hot sigma 110 and 103 pA over 20 samples | schematic comparator | make cmp-offset |
 | Comparator offset, untrimmed, 10 nA verify (46 us) | mean +15 pA, sigma 34 pA (0.34% of the target), worst +126 pA | tt, 100 samples | schematic comparator | make cmp-offset |
 | Verify at 10 nA, ±2%, strobe 50 us after the read drain returns | 0 wrong decisions | ss_cold, -40 C | extracted core, schematic comparator | CI, verify_10n |
 | Verify at 1 nA, ±5%, strobe at 200 us (stretch) | 0 wrong decisions | tt, ss_cold, ff_hot | extracted core | CI, verify_1n |
 | Noise of the 10 nA verify decision (estimate from .noise) | 10.5 pA rms (0.105%), 19 sigma of the 0.2 nA overdrive (tt); 10.9 and 10.3 pA (ss_cold, ff_hot) | one 46 us integration | extracted cell and mirror, schematic DAC and comparator | make verify-noise |
-| Read disturb, 100 read phases (limit 1 mV) | at most 0.000008 mV against the run with injection off (0.00008 mV before subtracting it) | 85 C, VDDA 3.6 V, three process corners | extracted core | CI, disturb |
+| Read disturb, 100 read phases (limit 1 mV) | at most 0.0000007 mV against the run with injection off (0.00007 mV before subtracting it) | 85 C, VDDA 3.6 V, three process corners | extracted core | CI, disturb |
 | Programming current, VPP plus VDDA (limit 60 uA) | 18.8 uA (13.9 uA VPP, 4.9 uA VDDA), peak 414 uA at a switch step | tt, one program phase with its transitions | extracted core | CI, prog_current |
 | Program-bias loop phase margin (limit 60°) | 90.1° (tt), 96.3° (ss_cold), 87.1° (ff_hot); DC loop gain 72, 76, 65 dB | loop broken at the OTA output | schematic (k = 0.9 in the deck) | CI, bias_loop |
 | Coupling ratio k and FG capacitance | k 0.920 (tt), 0.940 (ss_cold), 0.903 (ff_hot); total 377, 417, 338 fF; FG to CG 347, 392, 305 fF | charge steps on the cell | extracted fg_cell | CI, fg_cell configuration |
 | FG capacitance to VSS, VPP and VHI | 0.063 fF to VSS; no capacitance to VPP or VHI, which do not reach the cell (each drawn block is extracted alone) | | extracted fg_cell | CI, fg_cell configuration |
-| IOUT change when VPP is removed after DONE | 0.017 to 0.035% | nominal, three corners | extracted core | CI, program |
+| IOUT change when VPP is removed after DONE | 0.019 to 0.033% | nominal, three corners | extracted core | CI, program |
 | IOUT against VDDA, programmed at 3.3 V | -0.09 to -0.10% at 3.0 V, +0.08 to +0.09% at 3.6 V | process and temperature of tt, ss_cold and ff_hot | extracted core | make mission-supply |
 | Mission-mode VDDA current | 5.38 uA (25 C), 5.30 uA (-40 C), 5.51 uA (85 C) | tt process, VDDA 3.3 V, VPP 0 V, 100 nA programmed | extracted core | make temp-drift |
 | IOUT drift over temperature, programmed at 25 C | -79.6% at -40 C, +118.6% at 85 C | tt process, VDDA 3.3 V, charge held | extracted core | make temp-drift |
-| Boot decision, strobe 100 us after the supplies settle (limit 0 errors) | 0 wrong decisions; DAC current at the strobe within BOOT_DAC of settled | cell ±5%, VPP last, absent and first, three corners | extracted core | CI, boot |
+| Boot decision, strobe 100 us after the supplies settle (limit 0 errors) | 0 wrong decisions; DAC current at the strobe within 0.06% of settled | cell ±5%, VPP last, absent and first, three corners | extracted core | CI, boot |
 | Pulses to DONE from 90%, model against transistors (limit ±10%) | 36 against 36, 0% | tt | model and extracted core | CI, model |
-| Programmed error of the model from a fresh cell, code 16 (stretch ±3%) | 1 nA: -0.08% (tt), -0.54% (ss_cold), +0.10% (ff_hot); 10 nA: +0.26, +0.11, +0.27%; 100 nA: +0.22, +0.11, +0.29%; 1 uA: -1.13, -2.58, -0.36% | 1 nA, 10 nA, 100 nA and 1 uA decades | model | CI, model_range |
+| Programmed error of the model from a fresh cell, code 16 (stretch ±3%) | 1 nA: -0.15% (tt), -0.58% (ss_cold), +0.30% (ff_hot); 10 nA: +0.17, +0.04, +0.47%; 100 nA: +0.13, +0.07, +0.37%; 1 uA: -1.15, -2.53, -0.36% | 1 nA, 10 nA, 100 nA and 1 uA decades | model | CI, model_range |
 | Programmed error of the model from a fresh cell, codes 8 to 31 | within 0.40% (tt), 0.22% (ss_cold), 0.59% (ff_hot) nominal; at most 1.18% over 5 samples a corner | every code at DONE; DAC bit shares from single-finger stacks | model | make model-ladder |
 | Sequencer bench | 0 failures of 304 checks | typical model parameters | RTL and model | CI, seq_bench |
 | Reset test | 0 unknown outputs | four power-up cases from all X | RTL | CI, seq_reset |
@@ -152,7 +152,7 @@ Source says whether a figure comes from the model, the schematic or the extracte
 - The read current follows temperature strongly with the charge held, because the read FET sits at a fixed gate voltage in moderate inversion. A trim must be programmed at the temperature at which its current matters.
 - The DAC's start-up assist acts only while its gate line falls, so it is off at rest at every reference, and the 1 nA decade works. The DAC's figures away from code 16 come from a DAC of single-finger stacks, because the kit shifts Vth at a corner by an instance's total width and a fingered bit 0 would read 3.6% high at ss_cold. Code 1 reads -0.14 to -0.15% of its share at the three corners (schematic).
 - The 1 uA decade programs in the model at every corner, but the transistor run at ss_cold from 85% of 1 uA did not reach DONE within its 120-pulse window (0.11% a pulse, make program-1u). It is not claimed at ss_cold.
-- Every figure marked CI comes from one whole run of `.ci/run` on a clean clone of commit CI_COMMIT, reltol 3e-6 and chgtol 3e-13, in which every configuration ended SIGNOFF PASS.
+- Every figure marked CI comes from one whole run of `.ci/run` on a clean clone of commit fdf67b4, reltol 3e-6 and chgtol 3e-13, in which every configuration ended SIGNOFF PASS.
 
 ## Curves
 
