@@ -81,7 +81,7 @@ The program transient costs 1,610 time points a pulse at tt (1,620 to 1,625 over
 
 What changed the time since the first circuit (525 CPU s at tt, 19 to 55 minutes at ss_cold, CI 63 minutes):
 - The DAC became one fingered stack a bit, 93 MOSFETs against 517.
-- reltol went from 1e-4 to 3e-6 for the drift row, which also set the floor of ngspice's charge test (reltol times chgtol) 30 times lower, so every small node of the level shifters and gate drivers was resolved to 3e-20 C at each switch step. chgtol 3e-13 puts that floor back where reltol 1e-4 had it, while reltol still governs the FG's false charge. At tt the pulse went from 3,471 to 1,469 points and the run from 353 to 173 CPU s, and the false charge fell from -7.7 to +3.3 uV a pulse (doc/step-cost.md, which also lists the edge rates, damping, integration methods and tolerances tried). The tt run now stops two pulses later, since the false charge no longer adds 3% to each step. Its error moved from +0.12% to +0.27% with that change alone and is +0.10% with the supply circuits of this release. Over the samples the errors moved by up to one fine step (0.3%), more than the 0.1% aimed at, and the mismatch samples themselves drew different values once devices were added to fg_switches.
+- reltol went from 1e-4 to 3e-6 for the drift row, which also set the floor of ngspice's charge test (reltol times chgtol) 30 times lower, so every small node of the level shifters and gate drivers was resolved to 3e-20 C at each switch step. chgtol 3e-13 puts that floor back where reltol 1e-4 had it, while reltol still governs the FG's false charge. At tt the pulse went from 3,471 to 1,469 points and the run from 353 to 173 CPU s, and the false charge fell from -7.7 to +3.3 uV a pulse (the note "Cost of a switch step", which also lists the edge rates, damping, integration methods and tolerances tried). The tt run now stops two pulses later, since the false charge no longer adds 3% to each step. Its error moved from +0.12% to +0.27% with that change alone and is +0.10% with the supply circuits of this release. Over the samples the errors moved by up to one fine step (0.3%), more than the 0.1% aimed at, and the mismatch samples themselves drew different values once devices were added to fg_switches.
 - The program bench sets `xtrtol=3` against the false charge that the forced trtol of 1 left (see the notes below).
 - The DAC assist and VHI selector changes that followed raised the tt pulse from 1,469 to 1,610 points.
 
@@ -89,14 +89,14 @@ What changed the time since the first circuit (525 CPU s at tt, 19 to 55 minutes
 
 | Run | Command | Result | Source |
 |---|---|---|---|
-| Stage ladder from a fresh cell, codes 8 to 31 | `make model-ladder` | every code at DONE at every corner, nominal and 5 samples; worst error 0.40% (tt), 0.22% (ss_cold), 0.59% (ff_hot) nominal and at most 1.18% over the samples; at most 163 coarse, 110 medium and 141 fine pulses (ss_cold); programming time up to 57.8 ms (tt), 470 ms (ss_cold), 11.4 ms (ff_hot); at 2.5 times the rate no stage crosses the next code (doc/model-ladder.md). Run with the DAC bits from single-finger stacks, before the VHI selector went in | model |
+| Stage ladder from a fresh cell, codes 8 to 31 | `make model-ladder` | every code at DONE at every corner, nominal and 5 samples; worst error 0.40% (tt), 0.22% (ss_cold), 0.59% (ff_hot) nominal and at most 1.18% over the samples; at most 163 coarse, 110 medium and 141 fine pulses (ss_cold); programming time up to 57.8 ms (tt), 470 ms (ss_cold), 11.4 ms (ff_hot); at 2.5 times the rate no stage crosses the next code (note "Stage ladder in the model"). Run with the DAC bits from single-finger stacks, before the VHI selector went in | model |
 | 1 uA decade from 90% at ss_cold | `make program-1u` | start at 85% (calibration short), no DONE within the 120-pulse window at 0.11% a pulse, CG within 7.9 mV of VPP, 1191 CPU s | extracted core |
-| Comparator offset, untrimmed | `make cmp-offset` | 100 nA timing: mean +44 pA, sigma 96 pA over 100 samples at tt; 10 nA timing: +15 pA, 34 pA (doc/read-path-figures.md) | schematic comparator |
+| Comparator offset, untrimmed | `make cmp-offset` | 100 nA timing: mean +44 pA, sigma 96 pA over 100 samples at tt; 10 nA timing: +15 pA, 34 pA (note "Read-path offset and noise") | schematic comparator |
 | Noise of a 10 nA decision | `make verify-noise` | 10.5 pA rms at tt, 19 sigma of the 0.2 nA overdrive (estimate from .noise) | extracted cell and mirror, schematic DAC and comparator |
 | IOUT over temperature, programmed at 25 C | `make temp-drift` | -79.6% at -40 C, +118.6% at 85 C; mission-mode VDDA current 5.30 to 5.51 uA | extracted core |
 | IOUT against VDDA after programming at 3.3 V | `make mission-supply` | IOUT -0.09 to -0.10% at 3.0 V and +0.08 to +0.09% at 3.6 V against 3.3 V, at the process and temperature of tt, ss_cold and ff_hot | extracted core |
 | Code 31 at ff_hot (target 193.75 nA) | `make program-code31` | DONE after 24 pulses, error −0.05%, CG headroom 382 mV, 378 CPU s (before the staged sequencer and xtrtol) | extracted core |
-| Crossing corners | `make crossings` | see doc/crossings.md (before the staged sequencer) | schematic, fg_cell extracted (verify at 10 nA rerun with the whole core extracted) |
+| Crossing corners | `make crossings` | see the note "Crossing corners" (before the staged sequencer) | schematic, fg_cell extracted (verify at 10 nA rerun with the whole core extracted) |
 | Injection width table | `make width-table` | tables/t_inject.csv, 9 points, 4 decades each | schematic, every block |
 | DAC start-up and matching | `make dac-start` | code 16 within 0.06% of settled 100 us after VDDA settles | schematic DAC |
 | VHI and IOUT over VPP in mission mode | `make vpp-sweep` | VHI within 41.5 mV (tt), 32.0 mV (ss_cold) and 51.7 mV (ff_hot) of max(VPP, VDDA), the worst at the selector's change of side; at most 0.002 uA out of the VPP pin and 1.35 uA out of the VDDA pin; IOUT with VPP tied to VDDA within 0.00003% of VPP at 0 V | schematic top level, extracted fg_switches |
@@ -124,11 +124,11 @@ Longer sweeps are make targets whose results are recorded above or in doc/:
 | Target | What it runs |
 |---|---|
 | `make width-table` | remakes `tables/t_inject.csv`, the injection width by VPP, temperature and target decade, from typical-process runs |
-| `make model-ladder` | the model from a fresh cell at codes 8 to 31, every corner, nominal and five samples, and at 2.5 times the rate (doc/model-ladder.md) |
+| `make model-ladder` | the model from a fresh cell at codes 8 to 31, every corner, nominal and five samples, and at 2.5 times the rate (note "Stage ladder in the model") |
 | `make program-1u` | the program bench at the 1 uA decade from 90%, ss_cold |
 | `make temp-drift` | IOUT at -40, 25 and 85 C after programming at 25 C, and the mission-mode VDDA current |
-| `make cmp-offset`, `make verify-noise` | the comparator's untrimmed offset over mismatch samples and the noise of a 10 nA decision (doc/read-path-figures.md) |
-| `make crossings` | each block's shortest bench at four corners that cross process, temperature, supply and passives (doc/crossings.md) |
+| `make cmp-offset`, `make verify-noise` | the comparator's untrimmed offset over mismatch samples and the noise of a 10 nA decision (note "Read-path offset and noise") |
+| `make crossings` | each block's shortest bench at four corners that cross process, temperature, supply and passives (note "Crossing corners") |
 | `make program-code31` | the program bench at code 31 and ff_hot, where the CG comes nearest VPP |
 | `make program-ss-cold` | the program bench at ss_cold with five samples, the longest runs |
 | `make mission-supply`, `make dac-start` | IOUT against VDDA, and the DAC start-up and matching decks |
@@ -184,9 +184,9 @@ The injection width comes from `tables/t_inject.csv` by VPP, temperature and tar
 - The injection of each FG transistor is the OpenVAF device `hci`, with the specification's equation and defaults, placed in series with the transistor's source by `fg_injection`. The drawn cell stays kit devices alone, so the extracted runs keep injection.
 - The FG has no DC path. Every bench sets its charge with `.ic` and reads the operating point's well voltage first, because the xhigh_po resistor model can settle the operating point far off the supplies. A bench whose well is not on VDDA at the start fails.
 - The FG keeps every Newton residual of the capacitive currents at each switch step, so the solver's tolerance sets a false charge per pulse. The drift bench walks the program schedule with injection off and holds that drift to 5% of the fine step. It needs reltol 3e-6 with the whole core extracted, which the sign-off configuration and the width table use.
-- Once a deck holds XSPICE devices, ngspice forces trtol to 1, and the extra time points left about 9% of a fine step of false charge in each pulse of the program bench, which the drift bench (no XSPICE device) did not show. The program bench sets `xtrtol=3`, which brings the step within about 1% of the converged one. `xtrtol=7` did as well but blew up one CI run (doc/failures/program-bench-trtol.md).
+- Once a deck holds XSPICE devices, ngspice forces trtol to 1, and the extra time points left about 9% of a fine step of false charge in each pulse of the program bench, which the drift bench (no XSPICE device) did not show. The program bench sets `xtrtol=3`, which brings the step within about 1% of the converged one. `xtrtol=7` did as well but blew up one CI run (note "False charge in the program bench from the forced trtol").
 - The model bench takes the model's parameters from block simulations at the corner: the read FET's curve, one mission-mode transient of the read path for its scale, the read mirror's SUM against IOUT, the DAC's bits, the comparator's offset by bisection, and two short transients of the program path for the injection step near the target and in a fresh cell. It then programs from the transistor bench's own 90% start and compares pulse counts.
 - The program bench rejects a record in which FG, CG or VWP leaves the supplies by more than 0.7 V, a supply node leaves its source by more than 50 mV, or one pulse's FG step is more than three times the run's median.
-- The kit's xhigh_po model conducts less at very high voltage, so the program-bias string has a false solution with its inner nodes at tens of volts either way, which Newton can reach after a long time step. Every top-level bench saves VREF, NS and the string's inner nodes and fails a record in which one leaves the supplies by more than 0.7 V. The boot decks and the VDDL fall of vddl_loss are crossed in steps of at most 50 ns (doc/failures/prog-bias-false-solution.md).
+- The kit's xhigh_po model conducts less at very high voltage, so the program-bias string has a false solution with its inner nodes at tens of volts either way, which Newton can reach after a long time step. Every top-level bench saves VREF, NS and the string's inner nodes and fails a record in which one leaves the supplies by more than 0.7 V. The boot decks and the VDDL fall of vddl_loss are crossed in steps of at most 50 ns (note "False solution of the program-bias string").
 - The tester clock reaches the RTL alone, so the benches drive it as a digital oscillator. Every control that reaches an analog block leaves the RTL through a bridge with 5 ns edges and passes through the level shifters' own inverters on VDDL.
 - The Icarus shim of d_cosim prints "time reversal" when ngspice rejects a time point just after a clock edge. These lines are counted (cosim_time_reversals) and not taken as a failed run. Any other error fails the bench.

@@ -107,7 +107,7 @@ The table also holds the 1 nA, 10 nA and 1 uA decades (at 5.25 V and 25 C: 6, 7 
 
 ### Code range and programming time
 
-A fresh cell reaches DONE at every code from 8 to 31 at every corner in the model, nominal and five mismatch samples each (doc/model-ladder.md). Codes under 8 start the fine stage far below their target and are not covered from a fresh cell.
+A fresh cell reaches DONE at every code from 8 to 31 at every corner in the model, nominal and five mismatch samples each (note "Stage ladder in the model"). Codes under 8 start the fine stage far below their target and are not covered from a fresh cell.
 
 | Corner | From a fresh cell, codes 8 to 31 (model) | From 90% of 100 nA (transistors) |
 |---|---|---|
@@ -147,7 +147,7 @@ Source says whether a figure comes from the model, the schematic or the extracte
 
 ### Notes on the results
 
-- The comparator offset is untrimmed and comes from 20 mismatch samples of the comparator alone, with its input fed by a bench current and 50 fF standing for the DAC and mirror outputs. doc/read-path-figures.md gives the method.
+- The comparator offset is untrimmed and comes from 20 mismatch samples of the comparator alone, with its input fed by a bench current and 50 fF standing for the DAC and mirror outputs. The note "Read-path offset and noise" gives the method.
 - The noise of the 10 nA verify decision is an estimate from .noise of the read path at the 10 nA point, weighted for one 46 us integration. ngspice has no periodic noise analysis and its devices are silent in a transient, so no transient bench shows it.
 - The read current follows temperature strongly with the charge held, because the read FET sits at a fixed gate voltage in moderate inversion. A trim must be programmed at the temperature at which its current matters.
 - The DAC's start-up assist acts only while its gate line falls, so it is off at rest at every reference, and the 1 nA decade works. The DAC's figures away from code 16 come from a DAC of single-finger stacks, because the kit shifts Vth at a corner by an instance's total width and a fingered bit 0 would read 3.6% high at ss_cold. Code 1 reads -0.14 to -0.15% of its share at the three corners (schematic).
