@@ -352,11 +352,23 @@ PROG_BIAS_NODES = ["v(xtop.vref)", "v(xtop.ns)"] + [f"v(xtop.xpb.{net}{index})" 
                                                    for index in (1, 2, 3)]
 
 
+CELL_NODES = ["v(xtop.fg)", "v(xtop.cg)", "v(xtop.vwp)"]
+
+
+def check_nodes_within_junction(times, waves, names, corner):
+    check_within_rails(times, {name: waves[name] for name in names}, -0.7, max(corner.vpp, corner.vdd) + 0.7)
+
+
+def check_cell_rails(times, waves, corner):
+    """FG, CG and VWP stay within a junction drop of the supplies, or the
+    record shows a time step the solver accepted wrongly."""
+    check_nodes_within_junction(times, waves, CELL_NODES, corner)
+
+
 def check_prog_bias(times, waves, corner):
     """The program-bias string stays within a junction drop of the supplies,
     or the record shows the false solution above."""
-    check_within_rails(times, {name: waves[name] for name in PROG_BIAS_NODES},
-                       -0.7, max(corner.vpp, corner.vdd) + 0.7)
+    check_nodes_within_junction(times, waves, PROG_BIAS_NODES, corner)
 
 
 def run_transient(corner, name, lines, fg, waves, stop, step="20n", tmax="200n", fg_digits=6, control=()):

@@ -117,8 +117,7 @@ def points_per_pulse(times, pulses):
 def analyse(corner, target, data, volts, amps, t_inject):
     t = data["time"]
     fgbench.check_operating_point(t, data["v(xtop.vwp)"], corner.vdd)
-    fgbench.check_within_rails(t, {name: data[name] for name in ("v(xtop.fg)", "v(xtop.cg)", "v(xtop.vwp)")},
-                               -0.7, max(corner.vpp, corner.vdd) + 0.7)
+    fgbench.check_cell_rails(t, data, corner)
     fgbench.check_prog_bias(t, data, corner)
     fgbench.check_supply(t, data["v(vpp)"], data["v(vpp_src)"], "VPP")
     half = corner.vddl / 2

@@ -81,13 +81,6 @@ def vddl_fall(fall, points=FALL_POINTS, edge=VDDL_EDGE):
     return pairs
 
 
-def check_cell_rails(times, data, corner):
-    """FG, CG and VWP stay within a junction drop of the supplies, as in the
-    program bench, or the record shows a false solution."""
-    fgbench.check_within_rails(times, {name: data[name] for name in ("v(xtop.fg)", "v(xtop.cg)", "v(xtop.vwp)")},
-                               -0.7, max(corner.vpp, corner.vdd) + 0.7)
-
-
 def supply_lines(fall, vpp_off, iref="100n"):
     """The bench's supplies with VDDL falling at fall (None keeps it) and VPP
     removed at vpp_off (None keeps it)."""
@@ -194,7 +187,7 @@ def lost_logic(corner, fg, width, fine_step, label, vpp_hold=None):
         data = fgbench.run_transient(corner, name, lines, fg, WAVES, stop)
         t = data["time"]
         check_vhi(t, data["v(xtop.vhi)"], max(corner.vpp, corner.vdd), name)
-        check_cell_rails(t, data, corner)
+        fgbench.check_cell_rails(t, data, corner)
         levels = mission_levels(t, data, data["v(xtop.vhi)"], 1e-6)
         window = stop - fgbench.CLOCK if vpp_off is None else vpp_off
         settled = settle_time(t, data, levels, data["v(xtop.vhi)"], fall, window)

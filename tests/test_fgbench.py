@@ -170,8 +170,8 @@ def test_points_per_pulse():
         program.points_per_pulse([0.0] * 120, 0)
 
 
-# PROGRAM-BIAS STRING
-class StringCorner:
+# CELL AND PROGRAM-BIAS STRING WITHIN A JUNCTION DROP
+class RailCorner:
     vdd = 3.0
     vpp = 5.0
 
@@ -184,7 +184,7 @@ def string_record(inner):
 
 def test_prog_bias_string_passes_a_real_record():
     times, waves = string_record([3.0, 4.87, 3.0])
-    fgbench.check_prog_bias(times, waves, StringCorner())
+    fgbench.check_prog_bias(times, waves, RailCorner())
 
 
 def test_prog_bias_string_rejects_the_false_solution_either_way():
@@ -192,11 +192,34 @@ def test_prog_bias_string_rejects_the_false_solution_either_way():
     for inner in ([3.0, 129.4, 3.0], [3.0, 4.87, -126.2]):
         times, waves = string_record(inner)
         with pytest.raises(fgbench.BenchError):
-            fgbench.check_prog_bias(times, waves, StringCorner())
+            fgbench.check_prog_bias(times, waves, RailCorner())
 
 
-def test_prog_bias_string_fails_without_a_node():
-    times, waves = string_record([3.0, 4.87, 3.0])
-    del waves["v(xtop.xpb.deg3)"]
+def rail_record(vwp):
+    times = [0, 1e-6, 2e-6]
+    return times, {"v(xtop.fg)": [1.8, 3.3, 1.8], "v(xtop.cg)": [3.0, 4.5, 3.0], "v(xtop.vwp)": vwp}
+
+
+def test_cell_rails_pass_a_real_record():
+    times, data = rail_record([3.0, 4.99, 3.0])
+    fgbench.check_cell_rails(times, data, RailCorner())
+
+
+def test_cell_rails_reject_a_well_below_ground():
+    # the false solution met at ss_cold: VWP at -2.7 V with VDDA at 3.0 V
+    times, data = rail_record([3.0, 4.99, -2.73])
+    with pytest.raises(fgbench.BenchError):
+        fgbench.check_cell_rails(times, data, RailCorner())
+    times, data = rail_record([3.0, 5.8, 3.0])
+    with pytest.raises(fgbench.BenchError):
+        fgbench.check_cell_rails(times, data, RailCorner())
+
+
+@pytest.mark.parametrize("check, record, missing", [
+    (fgbench.check_prog_bias, lambda: string_record([3.0, 4.87, 3.0]), "v(xtop.xpb.deg3)"),
+    (fgbench.check_cell_rails, lambda: rail_record([3.0, 4.99, 3.0]), "v(xtop.cg)")])
+def test_rail_checks_fail_on_a_missing_wave(check, record, missing):
+    times, waves = record()
+    del waves[missing]
     with pytest.raises(KeyError):
-        fgbench.check_prog_bias(times, waves, StringCorner())
+        check(times, waves, RailCorner())

@@ -105,7 +105,7 @@ def test_mission_state_at_the_end_needs_every_gate():
     assert not vddl_loss.mission_levels_hold([0, 2e-6], waves, levels, 1e-6)
 
 
-# VDDL FALL AND RAILS
+# VDDL FALL
 def test_vddl_fall_is_linear_with_dense_breakpoints():
     pairs = [pair.split() for pair in vddl_loss.vddl_fall(100e-6, points=4, edge=1e-6)]
     times = [float(when) for when, _ in pairs]
@@ -113,34 +113,3 @@ def test_vddl_fall_is_linear_with_dense_breakpoints():
     assert [level for _, level in pairs] == ["{vddl}", "{vddl}", "{vddl*0.7500}", "{vddl*0.5000}",
                                              "{vddl*0.2500}", "0"]
 
-
-class RailCorner:
-    vdd = 3.0
-    vpp = 5.0
-
-
-def rail_record(vwp):
-    times = [0, 1e-6, 2e-6]
-    return times, {"v(xtop.fg)": [1.8, 3.3, 1.8], "v(xtop.cg)": [3.0, 4.5, 3.0], "v(xtop.vwp)": vwp}
-
-
-def test_cell_rails_pass_a_real_record():
-    times, data = rail_record([3.0, 4.99, 3.0])
-    vddl_loss.check_cell_rails(times, data, RailCorner())
-
-
-def test_cell_rails_reject_a_well_below_ground():
-    # the false solution met at ss_cold: VWP at -2.7 V with VDDA at 3.0 V
-    times, data = rail_record([3.0, 4.99, -2.73])
-    with pytest.raises(fgbench.BenchError):
-        vddl_loss.check_cell_rails(times, data, RailCorner())
-    times, data = rail_record([3.0, 5.8, 3.0])
-    with pytest.raises(fgbench.BenchError):
-        vddl_loss.check_cell_rails(times, data, RailCorner())
-
-
-def test_cell_rails_fail_on_a_missing_wave():
-    times, data = rail_record([3.0, 4.99, 3.0])
-    del data["v(xtop.cg)"]
-    with pytest.raises(KeyError):
-        vddl_loss.check_cell_rails(times, data, RailCorner())
