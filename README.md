@@ -30,7 +30,7 @@ fg_cell, fg_switches and read_mirror are drawn in Magic (layout/draw.tcl) from t
 
 ## Results
 
-Every transistor figure below comes from ngspice 45 with the sky130A models. fg_cell, fg_switches and read_mirror are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic; the "Source" column says which, and which figures come from the model. Unless a row names another run, the figures come from one whole run of `.ci/run` on a clean clone of commit fdf67b4 (`signoff run` on signoff/fgtrim.toml and the three block configurations, reltol 3e-6 and chgtol 3e-13), with an empty HOME and the locked limits beside the clone: every configuration ended `SIGNOFF PASS`, in 28.5 minutes of wall time on 8 cores. The run before it, of commit 9759922 with the earlier selector drivers and without the string check, passed in 26.0 minutes.
+Every transistor figure below comes from ngspice 45 with the sky130A models. fg_cell, fg_switches and read_mirror are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic; the "Source" column says which, and which figures come from the model. Unless a row names another run, the figures come from one whole run of `.ci/run` on a clean clone of commit fdf67b4 (`signoff run` on signoff/fgtrim.toml and the three block configurations, reltol 3e-6 and chgtol 3e-13), with an empty HOME and the locked limits beside the clone: every configuration ended `SIGNOFF PASS`, in 28.5 minutes of wall time on 8 cores. A whole run of commit 0452f95, which moves the benches' rail checks into one shared function, passed as well in 25.8 minutes with the same values in every row. The run of commit 9759922, with the earlier selector drivers and without the string check, passed in 26.0 minutes.
 
 | Row | Limit | Result | Corners and samples | Source | Status |
 |---|---|---|---|---|---|
