@@ -25,7 +25,7 @@ RRSTB rstb_s rstb 1k
 RCLK clk_s clk 1k
 RCLKB clkb_s clkb 1k
 
-XCMP sum rst rstb clk clkb out ib vdda vddl 0 current_comparator
+XCMP sum rst rstb clk clkb out ib vdda 0 vdda vddl 0 current_comparator
 CBRIDGE out 0 5f
 
 * The decision latch has no preferred state, so the operating point is

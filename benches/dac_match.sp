@@ -33,8 +33,8 @@ VB4B b4b 0 {vdd - vdd*(floor(code/16) - 2*floor(code/32))}
 * The fingered DAC of the top level is right at code 16 alone. Every other
 * code, and the unit's gm/I, are read from single-finger stacks.
 .include spice/target_dac_unit.spice
-XDAC iref b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b park parkb out min ib vdda 0 target_dac
-XUNIT irefu b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b park parkb outu minu ibu vdda 0 target_dac_unit
+XDAC iref b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b park parkb out min ib vdda 0 vdda 0 target_dac
+XUNIT irefu b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b park parkb outu minu ibu vdda 0 vdda 0 target_dac_unit
 
 .option num_threads=1
 .control
@@ -43,10 +43,16 @@ op
 let code16_error_pct = 100 * (i(VOUT) / 100n - 1)
 let unit_code16_error_pct = 100 * (i(VOUTU) / 100n - 1)
 let gate_line = v(irefu)
-let kick_mv = 1000 * v(xdac.xassist.kick)
-* channel and drain junction of the assist's pull-down, both leaving the gate line as ngspice signs them
-let assist_leak_pa = 1e12 * (@m.xdac.xassist.xpd.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xdac.xassist.xpd.msky130_fd_pr__nfet_g5v0d10v5[ibd])
-print code16_error_pct unit_code16_error_pct kick_mv assist_leak_pa
+
+* START-UP BUFFER LEAKAGE
+* Junctions and channels of the buffer's devices on the pin and the gate line,
+* counted as leaving them. ngspice signs ibd in the forward direction of each
+* device's own junction and gives a pFET's id out of its drain.
+let s1n_leak = -@m.xdac.xassist.xs1n.msky130_fd_pr__nfet_g5v0d10v5[ibd] - @m.xdac.xassist.xs1n.msky130_fd_pr__nfet_g5v0d10v5[ibs]
+let pd_leak = @m.xdac.xassist.xpd.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xdac.xassist.xpd.msky130_fd_pr__nfet_g5v0d10v5[ibd]
+let s2p_leak = @m.xdac.xassist.xs2p.msky130_fd_pr__pfet_g5v0d10v5[ibd] - @m.xdac.xassist.xs2p.msky130_fd_pr__pfet_g5v0d10v5[id]
+let assist_leak_pa = 1e12 * (s1n_leak + pd_leak + s2p_leak)
+print code16_error_pct unit_code16_error_pct assist_leak_pa
 
 * UNIT GM/I
 * The reference stack runs at the bit-0 current density, so a 1% step of

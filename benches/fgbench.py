@@ -11,7 +11,7 @@ import measure
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
 CELLS = ["fg_cell", "fg_switches", "prog_bias", "ota", "bias_gen", "target_dac",
-         "read_mirror", "current_comparator", "level_shifter"]
+         "read_mirror", "current_comparator", "level_shifter", "supply_monitor"]
 
 
 class BenchError(Exception):
@@ -121,6 +121,10 @@ def check_log(text, name="deck", log="its log"):
     op_retries = len(re.findall(overflow, text, re.MULTILINE))
     if op_retries and re.search(r"^Note: (True gmin|Source) stepping completed", text, re.MULTILINE):
         text = re.sub(overflow, "", text, flags=re.MULTILINE)
+    # An operating point that falls back on a transient one ignores the FG's
+    # .ic and leaves slow nodes unsettled, so the run cannot stand.
+    if re.search(r"^Note: Transient op started", text, re.MULTILINE):
+        raise BenchError(f"{name}: the operating point did not converge, see {log}")
     for pattern in (r"^Error", r"Unable to open", r"singular matrix", r"Timestep too small", r"simulation\(s\) aborted",
                     r"doAnalyses: .*failed"):
         hit = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
@@ -236,7 +240,16 @@ class Schedule:
         self.set("cmp_clk", 0)
         return strobe
 
-    def sources(self, high="{vddl}"):
+    def sources(self, high="{vddl}", supply=None):
+        """PWL sources of the controls. With supply, each control is a logic
+        output on that node, so its high level follows the node's voltage."""
+        if supply is not None:
+            lines = Schedule.sources(self, high="1")
+            for name in self.events:
+                source = f"V{name.upper()} {name}_src 0 "
+                lines = [line.replace(source, f"V{name.upper()} {name}_level 0 ") for line in lines]
+                lines.append(f"B{name.upper()} {name}_src 0 V=v({name}_level)*v({supply})")
+            return lines
         lines = []
         for name, events in self.events.items():
             points = []
@@ -263,7 +276,7 @@ def code_ties(code, prefix="c"):
 def top_instance(code_prefix="c"):
     return ("XTOP vpp vdda vddl 0 iref ibias iout "
             + " ".join(f"{code_prefix}{i}" for i in range(5))
-            + " p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test cmp_out fgtrim\n" + NODESET)
+            + " p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test cmp_out test_en supply_ok fgtrim\n" + NODESET)
 
 
 # The xhigh_po model can settle the operating point hundreds of volts off, so
@@ -332,16 +345,30 @@ def check_operating_point(times, vwp, vdd, when=0.5e-6):
         raise BenchError(f"false operating point: VWP at {value:.3f} V with VDDA at {vdd} V")
 
 
+def iref_value(iref):
+    """IREF in amperes, from a number or a SPICE value with an n or u suffix."""
+    text = str(iref).strip().lower()
+    scale = {"n": 1e-9, "u": 1e-6}.get(text[-1:], 1.0)
+    try:
+        return float(text[:-1] if scale != 1.0 else text) * scale
+    except ValueError:
+        raise BenchError(f"IREF {iref!r} is not a current")
+
+
 def supplies(iref="100n", vpp="{vpp}"):
     return ["VDDA vdda 0 {vdd}",
             "VDDL vddl 0 {vddl}",
             f"VVPP vpp 0 {vpp}",
-            f"IIREF iref 0 {iref}",
-            "IIBIAS ibias 0 1u",
+            "* references with a real compliance, so a branch turned off leaves its pin low",
+            f"BIIREF iref 0 i={iref_value(iref):.6g}*tanh(v(iref)/0.1)",
+            "BIIBIAS ibias 0 i=1u*tanh(v(ibias)/0.1)",
             "VIOUT iout_load 0 1.5",
             "RIOUT iout iout_load 10k",
-            "* comparator output loaded as by the sequencer input",
-            "CCMPOUT cmp_out 0 5f"]
+            "* test mode enabled from the tester's logic supply",
+            "RTEN test_en vddl 10k",
+            "* comparator and supply-good outputs loaded as by the sequencer inputs",
+            "CCMPOUT cmp_out 0 5f",
+            "CSUPPLYOK supply_ok 0 5f"]
 
 
 # The kit's xhigh_po model conducts less at very high voltage, so a series

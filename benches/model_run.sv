@@ -13,6 +13,7 @@ module model_run;
     logic [7:0] t_inject;
     logic [7:0] t_verify;
     logic       cmp_out;
+    logic       supply_ok = 1'b1;
     logic       done, fail, test;
     logic [1:0] stage;
     logic [7:0] count;

@@ -18,6 +18,8 @@ T_VERIFY = 16                 # cycles at 100 nA
 MAX_PULSES = 120              # simulated window; a run that needs more reports done = 0
 CYCLES_PER_PULSE = 16 + T_VERIFY + 6
 SKIPPED_STAGES = 2            # coarse and medium, one verify each from 90%
+TEST_EN_AT = 9e-6
+START_AT = TEST_EN_AT + 103.2e-6  # the DAC and comparator start with test_en and need 100 us
 
 
 def bits(prefix, value, count, vddl_node="vddl"):
@@ -37,8 +39,8 @@ def tester_lines(corner, code, t_inject, t_verify, iref=IREF):
         "BVPP vpp_src 0 V={vpp}/(1+exp((v(tdly)-0.5*{vddl})/0.02)) + {vdd}/(1+exp((0.5*{vddl}-v(ttie))/0.02))",
         "RVPP vpp_src vpp 100",
         "CVPP vpp 0 100p",
-        f"IIREF iref 0 {iref:.6g}",
-        "IIBIAS ibias 0 1u",
+        f"BIIREF iref 0 i={iref:.6g}*tanh(v(iref)/0.1)",
+        "BIIBIAS ibias 0 i=1u*tanh(v(ibias)/0.1)",
         "VIOUT iout_load 0 1.5",
         "RIOUT iout iout_load 10k",
         "* TESTER CLOCK AND CONTROLS",
@@ -49,16 +51,21 @@ def tester_lines(corner, code, t_inject, t_verify, iref=IREF):
         " rise_delay=1n fall_delay=1n)",
         "VRST rst_src 0 pwl(0 0 3u 0 3.01u {vddl})",
         "RRST rst_src rst_n 1k",
-        "* test mode only after the reset has emptied the switch register",
-        "VTEN ten_src 0 pwl(0 0 9u 0 9.01u {vddl})",
+        "* test mode only after the reset has emptied the switch register, and out",
+        "* of it some 35 us after DONE, once VPP is removed",
+        f"VTEN ten_ramp 0 pwl(0 0 {TEST_EN_AT:.4e} 0 {TEST_EN_AT + 10e-9:.4e} {{vddl}})",
+        "BTEN ten_src 0 V=v(ten_ramp)/(1+exp((v(tmis)-0.5*{vddl})/0.02))",
         "RTEN ten_src test_en 1k",
-        "VSTART start_src 0 pwl(0 0 12.2u 0 12.21u {vddl} 14.2u {vddl} 14.21u 0)",
+        f"VSTART start_src 0 pwl(0 0 {START_AT:.4e} 0 {START_AT + 10e-9:.4e} {{vddl}} {START_AT + 2e-6:.4e} {{vddl}}"
+        f" {START_AT + 2.01e-6:.4e} 0)",
         "RSTART start_src start 1k",
-        "* tester removes VPP some 14 us after DONE, then ties it to VDDA some 45 us after DONE",
+        "* tester removes VPP some 14 us after DONE, then ties it to VDDA some 62 us after DONE",
         "RTD done tdly 10k",
         "CTD tdly 0 2n",
+        "RMIS done tmis 10k",
+        "CMIS tmis 0 5n",
         "RTIE done ttie 10k",
-        "CTIE ttie 0 6.5n",
+        "CTIE ttie 0 9n",
     ] + bits("c", code, 5) + bits("ti", t_inject, 8) + bits("tv", t_verify, 8)
 
 
@@ -66,18 +73,18 @@ def dut_lines():
     seq = ("XSEQ clk rst_n test_en start c0 c1 c2 c3 c4 "
            + " ".join(f"ti{i}" for i in range(8)) + " "
            + " ".join(f"tv{i}" for i in range(8))
-           + " cmp_out done fail stage0 stage1 " + " ".join(f"cnt{i}" for i in range(8)) + " "
+           + " cmp_out supply_ok done fail stage0 stage1 " + " ".join(f"cnt{i}" for i in range(8)) + " "
            + " ".join(f"dac{i}" for i in range(5))
            + " p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test seq_cosim")
     return ["* DEVICE UNDER TEST", seq, fgbench.top_instance("dac")]
 
 
 WAVES = ["v(xtop.fg)", "v(xtop.vwp)", "v(xtop.cg)", "v(vpp)", "v(vpp_src)", "v(p_id)", "v(cmp_clk)", "v(done)", "v(fail)",
-         "i(VIOUT)", "i(VDDA)", "v(stage0)", "v(stage1)"] + [f"v(cnt{i})" for i in range(8)] + fgbench.PROG_BIAS_NODES
+         "i(VIOUT)", "i(VDDA)", "v(stage0)", "v(stage1)", "v(test_en)"] + [f"v(cnt{i})" for i in range(8)] + fgbench.PROG_BIAS_NODES
 
 
 def program_deck(corner, code, fg_start, t_inject, iref=IREF):
-    t_cap = 20e-6 + (MAX_PULSES * (CYCLES_PER_PULSE + t_inject) + SKIPPED_STAGES * (T_VERIFY + 6)) * 1e-6
+    t_cap = START_AT + 8e-6 + (MAX_PULSES * (CYCLES_PER_PULSE + t_inject) + SKIPPED_STAGES * (T_VERIFY + 6)) * 1e-6
     lines = fgbench.deck_head(corner, "program bench", [f".include {fgbench.ROOT}/benches/seq_cosim.spice",
                                                         '.param seq_vvp="fgtrim_seq.vvp"'])
     lines += tester_lines(corner, code, t_inject, T_VERIFY, iref) + dut_lines()
@@ -96,7 +103,7 @@ def program_deck(corner, code, fg_start, t_inject, iref=IREF):
               f"tran 50n {t_cap:.6e} 0 500n",
               "let tnow = time[length(time)-1]",
               f"if tnow < {t_cap - 1e-6:.6e}",
-              "  let tend = tnow + 80e-6",
+              "  let tend = tnow + 100e-6",
               "  delete all",
               "  stop when time > $&tend",
               "  resume",
@@ -112,6 +119,25 @@ def points_per_pulse(times, pulses):
     if pulses < 1:
         raise fgbench.BenchError("no injection pulse to share the time points")
     return len(times) / pulses
+
+
+def check_tester_order(times, vpp, test_en, t_done, corner):
+    """After DONE the tester removes VPP, then takes test_en low, then ties VPP
+    to VDDA; each read window must see the state it is named after."""
+    windows = ((6e-6, 10e-6, True, True), (20e-6, 26e-6, False, True), (44e-6, 50e-6, False, False),
+               (88e-6, 94e-6, None, False))
+    for start, stop, vpp_on, test_mode in windows:
+        for when in (t_done + start, t_done + stop):
+            supply = measure.value_at(times, vpp, when)
+            enable = measure.value_at(times, test_en, when)
+            if vpp_on is True and abs(supply - corner.vpp) > 0.05:
+                raise fgbench.BenchError(f"VPP at {supply:.3f} V at {1e6 * when:.1f} us, not applied")
+            if vpp_on is False and supply > 0.05:
+                raise fgbench.BenchError(f"VPP at {supply:.3f} V at {1e6 * when:.1f} us, not removed")
+            if vpp_on is None and abs(supply - corner.vdd) > 0.05:
+                raise fgbench.BenchError(f"VPP at {supply:.3f} V at {1e6 * when:.1f} us, not tied to VDDA")
+            if not (enable > 0.9 * corner.vddl if test_mode else enable < 0.1 * corner.vddl):
+                raise fgbench.BenchError(f"test_en at {enable:.3f} V at {1e6 * when:.1f} us")
 
 
 def analyse(corner, target, data, volts, amps, t_inject):
@@ -149,12 +175,17 @@ def analyse(corner, target, data, volts, amps, t_inject):
     if not done:
         return figures
     t_done = done_edges[0]
+    check_tester_order(t, data["v(vpp)"], data["v(test_en)"], t_done, corner)
     figures["iout_vpp_on_na"] = 1e9 * measure.mean_between(t, iout, t_done + 6e-6, t_done + 10e-6)
-    final = measure.mean_between(t, iout, t_done + 32e-6, t_done + 38e-6)
+    removed = measure.mean_between(t, iout, t_done + 20e-6, t_done + 26e-6)
+    figures["iout_vpp_removed_na"] = 1e9 * removed
+    figures["vpp_removal_pct"] = 100 * abs(removed / (1e-9 * figures["iout_vpp_on_na"]) - 1)
+    # programmed error in mission mode, test_en low and VPP removed
+    final = measure.mean_between(t, iout, t_done + 44e-6, t_done + 50e-6)
     figures["iout_na"] = 1e9 * final
     figures["error_pct"] = measure.percent_error(final, target)
-    figures["vpp_removal_pct"] = 100 * abs(final / (1e-9 * figures["iout_vpp_on_na"]) - 1)
-    tied = measure.mean_between(t, iout, t_done + 70e-6, t_done + 76e-6)
+    figures["test_en_fall_pct"] = abs(measure.percent_error(final, removed))
+    tied = measure.mean_between(t, iout, t_done + 88e-6, t_done + 94e-6)
     figures["iout_vpp_tied_na"] = 1e9 * tied
     figures["vpp_tied_pct"] = abs(measure.percent_error(tied, final))
     if len(strobes) < 2:

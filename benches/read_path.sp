@@ -54,8 +54,8 @@ RB4B B4B LO 1k
 
 * READ PATH
 XMIR RDC MIN SUM IOUT TEST TESTB IBM VDDA VSS read_mirror
-XDAC IREF B0 B0B B1 B1B B2 B2B B3 B3B B4 B4B PARK PARKB SUM MIN IBC VDDA VSS target_dac
-XCMP SUM RST RSTB CLK CLKB OUT IBK VDDA VDDL VSS current_comparator
+XDAC IREF B0 B0B B1 B1B B2 B2B B3 B3B B4 B4B PARK PARKB SUM MIN IBC HI LO VDDA VSS target_dac
+XCMP SUM RST RSTB CLK CLKB OUT IBK HI LO VDDA VDDL VSS current_comparator
 CBRIDGE OUT VSS 5f
 .ends read_copy
 

@@ -18,6 +18,7 @@ module seq_bench;
     logic [7:0] t_inject = 8'd1;
     logic [7:0] t_verify = 8'd1;
     logic       cmp_out;
+    logic       supply_ok = 1'b1;
     logic       done, fail, test;
     logic [1:0] stage;
     logic [7:0] count;
@@ -166,6 +167,7 @@ module seq_bench;
     int    seen_code [0:2];                   // DAC code at the stage's last strobe
     int    seen_width [0:2];                  // width of the stage's last pulse, cycles
     int    entries;                           // rises of p_rd
+    int    test_rises;
     int    code_errors, width_errors, step_errors, verify_errors;
     string code_note, width_note, step_note, verify_note;
     bit    watch = 1'b0;                      // order of the switch controls
@@ -177,6 +179,7 @@ module seq_bench;
         seen_code = '{-1, -1, -1};
         seen_width = '{-1, -1, -1};
         entries = 0;
+        test_rises = 0;
         code_errors = 0;
         width_errors = 0;
         step_errors = 0;
@@ -282,6 +285,8 @@ module seq_bench;
     real reset_rise, reset_fall, strobe_rise;
 
     always @(posedge cmp_rst) reset_rise = $realtime;
+
+    always @(posedge test) test_rises++;
 
     always @(negedge cmp_rst) begin
         reset_fall = $realtime;
@@ -454,6 +459,97 @@ module seq_bench;
         check(raised == 0, $sformatf("controls high in %0d of %0d clocks after test_en returned", raised, number));
         check(!done && !fail, $sformatf("abandoned run ended with done %b fail %b", done, fail));
         check(pulses[0] + pulses[1] + pulses[2] == 1, "pulses after test_en returned");
+    endtask
+
+    // Drops supply_ok at a falling clock edge and follows the run to FAIL and the
+    // switch controls out.
+    task automatic drop_supply();
+        real   dropped;
+        int    waited, kept_stage, kept_count, kept_pulses;
+        logic [4:0] held;
+        @(negedge clk);
+        cut = 1'b1;
+        supply_ok = 1'b0;
+        dropped = $realtime;
+        kept_stage = stage;
+        kept_count = count;
+        kept_pulses = pulses[0] + pulses[1] + pulses[2];
+        held = switches;
+        waited = 0;
+        budget += 10;
+        while (!fail && waited < 10) begin
+            @(posedge clk);
+            #1;
+            waited++;
+            if (!fail) held |= switches;
+        end
+        check(fail && !done && waited <= 3, $sformatf("done %b fail %b %0d clocks after supply_ok fell",
+                                                     done, fail, waited));
+        check(stage == kept_stage && count == kept_count,
+              $sformatf("stage %0d count %0d at FAIL, expected %0d and %0d", stage, count, kept_stage, kept_count));
+        check({cmp_rst, cmp_clk, test} === 3'd0, "cmp_rst, cmp_clk or test high after the supply FAIL");
+        clocks(6);
+        check(switches_off() && outputs_known(), "not idle six clocks after the supply FAIL");
+        check(pulses[0] + pulses[1] + pulses[2] == kept_pulses, "a pulse started after supply_ok fell");
+
+        // The switches go on stepping in until FAIL. The highest control then falls
+        // within three clocks of the drop and each one below it a clock later.
+        check(thermometer(held), $sformatf("switches %b at the drop", held));
+        for (int index = 4; index >= 0; index--)
+            if (held[index] === 1'b1) begin
+                if (index == 4 || held[index + 1] !== 1'b1)
+                    check(fall[index] > dropped && fall[index] < dropped + 3 * PERIOD + 1.0,
+                          $sformatf("control %0d fell %.0f ns after supply_ok", index, fall[index] - dropped));
+                else
+                    check(spaced(fall[index + 1], fall[index], 1),
+                          $sformatf("controls %0d and %0d fell %0d clocks apart", index + 1, index,
+                                    clocks_between(fall[index + 1], fall[index])));
+            end
+
+        @(negedge clk) supply_ok = 1'b1;
+        clocks(3);
+        cut = 1'b0;
+    endtask
+
+    // Starts a run whose cell does not move from between the stage's own codes, and
+    // drops supply_ok in the stage's first injection, in its first verify after a
+    // pulse, or as the switches step in for its second pulse.
+    task automatic supply_case(input int stage_level, input string where);
+        real start_current;
+        begin_case($sformatf("supply_%s_%s", stage_name(stage_level), where));
+        set_rates(TINY_RATE, 0.0);
+        case (stage_level)
+            0: start_current = 0.5 * target(stage_code(16, 0));
+            1: start_current = $sqrt(target(stage_code(16, 0)) * target(stage_code(16, 1)));
+            default: start_current = $sqrt(target(stage_code(16, 1)) * target(16));
+        endcase
+        trim.fg = gate_for(start_current);
+        launch(16, 16, 8);
+        wait_pulse(stage_level, where != "inject");
+        budget += 2000;
+        if (where == "inject")
+            clocks(3);
+        else begin
+            @(negedge cmp_rst);
+            if (where == "verify")
+                clocks(2);
+            else begin
+                @(posedge p_cg);
+                #1;
+            end
+        end
+        check(stage == stage_level, $sformatf("stage %0d at the drop", stage));
+        if (where == "inject")
+            check(p_id === 1'b1, "p_id low at the drop");
+        else if (where == "verify")
+            check({p_id, p_bd, p_wp, p_cg, p_rd} === 5'd0 && test === 1'b1 && cmp_rst === 1'b0,
+                  "not integrating at the drop");
+        else
+            check({p_id, p_bd, p_wp, p_cg, p_rd} === 5'b00011, "switches not stepping in at the drop");
+        drop_supply();
+        check(pulses[stage_level] == 1 && pulses[0] + pulses[1] + pulses[2] == 1,
+              $sformatf("pulses %0d %0d %0d, expected one in the stage", pulses[0], pulses[1], pulses[2]));
+        check_monitor();
     endtask
 
     // CASES
@@ -717,6 +813,69 @@ module seq_bench;
         clocks(6);
         @(negedge clk) rst_n = 1'b1;
         clocks(3);
+
+        // SUPPLY LOSS IN EACH STAGE
+        for (level = 0; level < 3; level++) begin
+            supply_case(level, "inject");
+            supply_case(level, "verify");
+            supply_case(level, "step_in");
+        end
+
+        // START WITH THE SUPPLY LOW
+        begin_case("supply_start");
+        trim.fg = gate_for(0.9 * target(16));
+        @(negedge clk) supply_ok = 1'b0;
+        clocks(3);
+        launch(16, fine_width(16), 1);
+        clocks(1);
+        check(fail && !done && stage == 0 && count == 0,
+              $sformatf("done %b fail %b stage %0d count %0d after START, expected FAIL", done, fail, stage, count));
+        clocks(20);
+        check(entries == 0 && test_rises == 0 && strobes[0] + strobes[1] + strobes[2] == 0,
+              $sformatf("%0d p_rd rises, %0d test rises and %0d strobes after START", entries, test_rises,
+                        strobes[0] + strobes[1] + strobes[2]));
+        check(switches_off(), "controls high after START with the supply low");
+        @(negedge clk) supply_ok = 1'b1;
+        clocks(3);
+
+        // SUPPLY LOW UNDER RESET, THEN BACK
+        // rst_n is asserted in a coarse pulse, supply_ok falls and rst_n is released.
+        // The reset run ends with neither done nor fail, START then fails, and once
+        // supply_ok returns a normal run reaches DONE.
+        begin_case("supply_reset");
+        trim.fg = trim.fg_fresh;
+        launch(16, 2, 1);
+        wait_pulse(0, 1'b0);
+        clocks(10);
+        @(negedge clk);
+        cut = 1'b1;
+        rst_n = 1'b0;
+        #1;
+        check(p_id === 1'b0 && status_clear(), "rst_n did not clear the run at once");
+        clocks(2);
+        @(negedge clk) supply_ok = 1'b0;
+        clocks(6);
+        check(switches_off() && status_clear() && outputs_known(), "not idle under rst_n with the supply low");
+        @(negedge clk) rst_n = 1'b1;
+        clocks(5);
+        check(switches_off() && status_clear(), "not idle after rst_n is released with the supply low");
+        cut = 1'b0;
+        limit = entries;
+        launch(16, 2, 1);
+        clocks(1);
+        check(fail && !done && entries == limit, $sformatf("START with the supply low ended done %b fail %b",
+                                                          done, fail));
+        @(negedge clk) supply_ok = 1'b1;
+        clocks(3);
+        trim.fg = gate_for(0.9 * target(16));
+        clear_monitor();
+        width = fine_width(16);
+        launch(16, width, 1);
+        check(!fail, "FAIL still shown after a START with the supply back");
+        wait_end();
+        check(done && !fail && stage == 2, $sformatf("ended with done %b fail %b stage %0d", done, fail, stage));
+        check(on_target(iout(), 16), $sformatf("IOUT off the target by %s", error_text(16)));
+        check_monitor();
 
         // EVERY CODE FROM A FRESH CELL
         // A code whose every stage code is already below the fresh cell ends FAIL with

@@ -11,7 +11,8 @@ module seq_reset;
 
     // SEQUENCERS
     // One for each case, so that every case starts from its own power-up. Nothing
-    // has an initial value, and the data inputs are never driven.
+    // has an initial value, and the data inputs are never driven. supply_ok is
+    // among them, since the VDDA monitor is not settled while the logic powers up.
     logic [3:0]       clk;
     logic [3:0]       clock_on;
     logic [3:0]       rst_n;
@@ -21,6 +22,7 @@ module seq_reset;
     logic [7:0]       t_inject;
     logic [7:0]       t_verify;
     logic             cmp_out;
+    logic             supply_ok;
     wire [3:0][BITS-1:0] outputs;
 
     for (genvar index = 0; index < 4; index++) begin : unit
@@ -31,7 +33,7 @@ module seq_reset;
 
         fgtrim_seq seq (
             .clk(clk[index]), .rst_n(rst_n[index]), .test_en(test_en[index]),
-            .start, .code, .t_inject, .t_verify, .cmp_out,
+            .start, .code, .t_inject, .t_verify, .cmp_out, .supply_ok,
             .done, .fail, .stage, .count, .dac_code,
             .p_rd, .p_cg, .p_wp, .p_bd, .p_id, .cmp_rst, .cmp_clk, .test
         );

@@ -36,7 +36,7 @@ VIOUT iout 0 1.5
 VREAD sum read_out 0
 VTARGET target_out sum 0
 XMIR rdc min read_out iout hi lo ibm vdda 0 read_mirror
-XDAC iref lo hi lo hi lo hi lo hi hi lo lo hi target_out min ibc vdda 0 target_dac
+XDAC iref lo hi lo hi lo hi lo hi hi lo lo hi target_out min ibc hi lo vdda 0 target_dac
 
 * INTEGRATING NODE
 * Reset and strobe are off, as while integrating. VSUM holds SUM at VCMP, so
@@ -44,7 +44,7 @@ XDAC iref lo hi lo hi lo hi lo hi hi lo lo hi target_out min ibc vdda 0 target_d
 * turns it into a volt per ampere for .noise. The AC drive of VSUM gives the
 * node capacitance and is the nominal input of .noise, whose input-referred
 * figure is not used.
-XCMP sum lo hi lo hi out ibk vdda vddl 0 current_comparator
+XCMP sum lo hi lo hi out ibk hi lo vdda vddl 0 current_comparator
 VSUM sum 0 {vsum} ac 1
 HSENSE sense 0 VSUM 1
 .nodeset v(xcmp.qh)=0 v(xcmp.ql)={vdd}

@@ -1,4 +1,4 @@
-kud-fgtrim VHI and the supply pin currents on fast VPP edges in mission mode
+kud-fgtrim VHI and the supply pin currents on VPP ramps through VDDA in mission mode
 
 .param vdd=3.3 vpp=5.25 vddl=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -11,6 +11,7 @@ kud-fgtrim VHI and the supply pin currents on fast VPP edges in mission mode
 .include spice/read_mirror.spice
 .include spice/current_comparator.spice
 .include spice/level_shifter.spice
+.include spice/supply_monitor.spice
 .include models/fg_injection.spice
 .include spice/fgtrim.spice
 
@@ -23,15 +24,20 @@ kud-fgtrim VHI and the supply pin currents on fast VPP edges in mission mode
 * SUPPLIES AND REFERENCES
 VDDA vdda 0 {vdd}
 VDDL vddl 0 {vddl}
-IIREF iref 0 100n
-IIBIAS ibias 0 1u
+BIIREF iref 0 i=100n*tanh(v(iref)/0.1)
+BIIBIAS ibias 0 i=1u*tanh(v(ibias)/0.1)
 VIOUT iout_load 0 1.5
 RIOUT iout iout_load 10k
 CCMPOUT cmp_out 0 5f
+CSUPPLYOK supply_ok 0 5f
 
-* VPP EDGES
-* A tester's VPP edge, 4 V/us, up from 0 V to 5.5 V and back down.
-VVPP vpp 0 pwl(0 0 5u 0 6.375u 5.5 30u 5.5 31.375u 0 40u 0)
+* VPP RAMPS
+* From 0 V fast to 0.3 V under VDDA, then at the rate under test up to
+* VDDA + 1 V and back, with 5 us holds between. The rate is in V/s.
+.param rate=4e6 below={vdd - 0.3} above={vdd + 1} span={1.3/rate}
+.param t_up=10u t_top={10u + span + 5u} t_down={t_top + span + 5u}
+VVPP vpp 0 pwl(0 0 5u 0 6u {below} {t_up} {below} {t_up + span} {above} {t_top} {above}
++ {t_top + span} {below} {t_down} {below})
 
 * CONTROLS IN THE MISSION STATE
 RP_RD p_rd 0 1k
@@ -42,13 +48,14 @@ RP_ID p_id 0 1k
 RCMP_RST cmp_rst 0 1k
 RCMP_CLK cmp_clk 0 1k
 RTEST test 0 1k
+RTEST_EN test_en 0 1k
 RC0 c0 0 10k
 RC1 c1 0 10k
 RC2 c2 0 10k
 RC3 c3 0 10k
 RC4 c4 vddl 10k
 
-XTOP vpp vdda vddl 0 iref ibias iout c0 c1 c2 c3 c4 p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test cmp_out fgtrim
+XTOP vpp vdda vddl 0 iref ibias iout c0 c1 c2 c3 c4 p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test cmp_out test_en supply_ok fgtrim
 .nodeset v(xtop.vwp)={vdd} v(xtop.ns)={vdd} v(xtop.vref)={vdd-0.2} v(xtop.vhi)={vdd} v(xtop.cgo)={vdd-0.2}
 * The comparator's output latch holds whatever state the operating point
 * gives it, and at ff_hot that can be its middle with 60 uA through it, so it
@@ -60,32 +67,50 @@ XTOP vpp vdda vddl 0 iref ibias iout c0 c1 c2 c3 c4 p_rd p_cg p_wp p_bd p_id cmp
 .option num_threads=1 method=gear
 .control
 save v(vpp) v(vdda) v(xtop.vhi) i(vvpp) i(vdda)
-tran 1n 40u 0 5n
+foreach rate 1e3 1e4 1e5 1e6 4e6
+  alterparam rate = $rate
+  reset
+  * a time step of about 5 mV of VPP, within 5 ns and 1 us
+  let span = 1.3 / $rate
+  let tmax = 5e-3 / $rate
+  if tmax < 5e-9
+    let tmax = 5e-9
+  end
+  if tmax > 1e-6
+    let tmax = 1e-6
+  end
+  let t_up = 10e-6
+  let t_top = t_up + span + 5e-6
+  let t_down = t_top + span + 5e-6
+  let t_stop = t_down + 2e-6
+  tran 1n $&t_stop 0 $&tmax
 
-* VHI BELOW max(VPP, VDDA)
-let top = 0.5*(v(vpp) + v(vdda) + abs(v(vpp) - v(vdda)))
-let vhi_low = top - v(xtop.vhi)
-meas tran vhi_low_rise max vhi_low from=5u to=20u
-meas tran vhi_low_fall max vhi_low from=30u to=40u
-let vhi_low_rise_mv = 1000*vhi_low_rise
-let vhi_low_fall_mv = 1000*vhi_low_fall
+  * VHI BELOW max(VPP, VDDA)
+  let top = 0.5*(v(vpp) + v(vdda) + abs(v(vpp) - v(vdda)))
+  let vhi_low = top - v(xtop.vhi)
+  meas tran vhi_low_rise max vhi_low from=$&t_up to=$&t_top
+  meas tran vhi_low_fall max vhi_low from=$&t_top to=$&t_down
 
-* PIN CURRENTS, positive into the part
-let ivpp = -i(vvpp)
-let ivdda = -i(vdda)
-meas tran ivpp_in_rise max ivpp from=5u to=20u
-meas tran ivdda_out_rise min ivdda from=5u to=20u
-meas tran ivpp_out_fall min ivpp from=30u to=40u
-meas tran ivdda_in_fall max ivdda from=30u to=40u
-meas tran ivdda_rest avg ivdda from=25u to=29u
-let ivpp_in_rise_ua = 1e6*ivpp_in_rise
-let ivdda_out_rise_ua = -1e6*ivdda_out_rise
-let ivpp_out_fall_ua = -1e6*ivpp_out_fall
-let ivdda_in_fall_ua = 1e6*ivdda_in_fall
-let ivdda_rest_ua = 1e6*ivdda_rest
+  * PIN CURRENTS, positive into the part
+  * The VDDA pin is taken against its own rest with VPP below VDDA, since it
+  * also carries IBIAS, IOUT's mirror bias and the monitors.
+  let ivpp = -i(vvpp)
+  let ivdda = -i(vdda)
+  let t_rest = t_up - 2e-6
+  meas tran ivdda_rest avg ivdda from=7e-6 to=$&t_rest
+  let ivdda_shift = ivdda - ivdda_rest
+  let ivpp_size = abs(ivpp)
+  let ivdda_size = abs(ivdda_shift)
+  meas tran ivpp_max max ivpp_size from=$&t_up to=$&t_down
+  meas tran ivdda_max max ivdda_size from=$&t_up to=$&t_down
 
-print vhi_low_rise_mv vhi_low_fall_mv
-print ivpp_in_rise_ua ivdda_out_rise_ua ivpp_out_fall_ua ivdda_in_fall_ua ivdda_rest_ua
+  let vhi_low_mv = 1000 * max(vhi_low_rise, vhi_low_fall)
+  let ivpp_ua = 1e6 * ivpp_max
+  let ivdda_ua = 1e6 * ivdda_max
+  echo "vhi_low_mv_$rate = $&vhi_low_mv"
+  echo "ivpp_ua_$rate = $&ivpp_ua"
+  echo "ivdda_shift_ua_$rate = $&ivdda_ua"
+end
 .endc
 
 .end

@@ -11,6 +11,7 @@ kud-fgtrim VHI and IOUT against VPP in mission mode, VPP from 0 to 5.5 V and bac
 .include spice/read_mirror.spice
 .include spice/current_comparator.spice
 .include spice/level_shifter.spice
+.include spice/supply_monitor.spice
 .include models/fg_injection.spice
 .include spice/fgtrim.spice
 
@@ -23,11 +24,12 @@ kud-fgtrim VHI and IOUT against VPP in mission mode, VPP from 0 to 5.5 V and bac
 * SUPPLIES AND REFERENCES
 VDDA vdda 0 {vdd}
 VDDL vddl 0 {vddl}
-IIREF iref 0 100n
-IIBIAS ibias 0 1u
+BIIREF iref 0 i=100n*tanh(v(iref)/0.1)
+BIIBIAS ibias 0 i=1u*tanh(v(ibias)/0.1)
 VIOUT iout_load 0 1.5
 RIOUT iout iout_load 10k
 CCMPOUT cmp_out 0 5f
+CSUPPLYOK supply_ok 0 5f
 
 * VPP SWEEP
 * About 10 mV/us away from VDDA and 0.5 mV/us within 100 mV of it, so the
@@ -47,13 +49,14 @@ RP_ID p_id 0 1k
 RCMP_RST cmp_rst 0 1k
 RCMP_CLK cmp_clk 0 1k
 RTEST test 0 1k
+RTEST_EN test_en 0 1k
 RC0 c0 0 10k
 RC1 c1 0 10k
 RC2 c2 0 10k
 RC3 c3 0 10k
 RC4 c4 vddl 10k
 
-XTOP vpp vdda vddl 0 iref ibias iout c0 c1 c2 c3 c4 p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test cmp_out fgtrim
+XTOP vpp vdda vddl 0 iref ibias iout c0 c1 c2 c3 c4 p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test cmp_out test_en supply_ok fgtrim
 .nodeset v(xtop.vwp)={vdd} v(xtop.ns)={vdd} v(xtop.vref)={vdd-0.2} v(xtop.vhi)={vdd} v(xtop.cgo)={vdd-0.2}
 * The comparator's output latch holds whatever state the operating point
 * gives it, and at ff_hot that can be its middle with 60 uA through it, so it

@@ -408,260 +408,234 @@ proc read_mirror {} {
 }
 
 # FG_SWITCHES
-# Each switch stands in a column above its own gate driver, with the driver's
-# nFET and pFET side by side in the lower row and the switch above them, its gate
-# stub meeting the driver output on a short segment of the channel. The switch
-# pFETs and the VHI selector share one well, which the selector drains tie to
-# VHI. Each driver pFET keeps its generator well, tied by its source. The
-# injector-drain nFET switch stands outside that well at the right, and the VHI
-# reservoir MIM beyond it.
+# The columns stand in two groups of five. In each column the switch stands
+# above its gate driver, with the driver pFET over the driver nFET. The nFET
+# strips pass beside the pFET to the channel tracks, and the pFET gate stub runs
+# down across the nFET onto its gate bar, where the control pin meets both. The
+# injector drivers are sized the other way round, and there the nFET stands to
+# the right of the long pFET. All pFETs of a group share one well, tied to VHI
+# by the driver sources. The upper group stands on the top tracks of the lower
+# one, and nets used by both climb between them on metal 3 risers.
 
 proc fg_switches {} {
     global dev
     load fg_switches -force
 
-    # columns: driver nFET and pFET (w l), control, switch, its type and width,
+    # columns: driver nFET and pFET (w l), control, switch, its type and widths,
     # and the nets of its two strips
-    set columns {
-        {XDWP1N {0.42 4} XDWP1P {2 0.5} WP XSWP1 pfet 4 VPP VWP}
-        {XDWP2N {0.42 4} XDWP2P {2 0.5} WPB XSWP2 pfet 8 VDDA VWP}
-        {XDRD1N {0.42 4} XDRD1P {2 0.5} RD XSRD1 pfet 0.42 VWP DR}
-        {XDRD2N {0.42 4} XDRD2P {2 0.5} RDB XSRD2 pfet 0.42 RDC DR}
-        {XDBD2N {0.42 4} XDBD2P {2 0.5} BDB XSBD2 pfet 1 NS DB}
-        {XDBD1N {0.42 4} XDBD1P {2 0.5} BD XSBD1 pfet 1 VDDA DB}
-        {XDCG2N {0.42 4} XDCG2P {2 0.5} CGSB XSCG2 pfet 1 VDDA CG}
-        {XDCG1N {0.42 4} XDCG1P {2 0.5} CGS XSCG1 pfet 1 CGO CG}
-        {XDID2N {0.42 4} XDID2P {2 0.5} IDB XSID2 pfet 1 VWP DI}
-        {XDID1N {2 0.5} XDID1P {0.42 4} IDB XSID1 nfet 1 VSS DI}
+    # The VDDA well switch is drawn as two parallel devices of half the width to
+    # keep the lower group's top tracks low.
+    set groups {
+        {
+            {XDBD2N {0.42 4} XDBD2P {2 0.5} BDB XSBD2 pfet 1 NS DB}
+            {XDWP1N {0.42 4} XDWP1P {2 0.5} WP XSWP1 pfet 4 VPP VWP}
+            {XDWP2N {0.42 4} XDWP2P {2 0.5} WPB XSWP2 pfet {4 4} VDDA VWP}
+            {XDRD1N {0.42 4} XDRD1P {2 0.5} RD XSRD1 pfet 0.42 VWP DR}
+            {XDRD2N {0.42 4} XDRD2P {2 0.5} RDB XSRD2 pfet 0.42 RDC DR}
+        }
+        {
+            {XDBD1N {0.42 4} XDBD1P {2 0.5} BD XSBD1 pfet 1 VDDA DB}
+            {XDCG2N {0.42 4} XDCG2P {2 0.5} CGSB XSCG2 pfet 1 VDDA CG}
+            {XDCG1N {0.42 4} XDCG1P {2 0.5} CGS XSCG1 pfet 1 CGO CG}
+            {XDID2N {0.42 4} XDID2P {2 0.5} IDB XSID2 pfet 1 VWP DI}
+            {XDID1N {2 0.5} XDID1P {0.42 4} IDB XSID1 nfet 1 VSS DI}
+        }
     }
 
-    # rows and channel
-    set base1 0.0
+    # top tracks of each group, lowest first (nets listed together share a track)
+    set levels {
+        {{NS DR} {DB RDC} {VPP VWP} {VDDA}}
+        {{VDDA CGO VWP VSS} {DB CG DI}}
+    }
+
+    # risers: net, x, and the track it joins in each group
+    set pitch 5.7
+    set x_left [expr {-$pitch / 2.0}]
+    set risers [list \
+        [list VHI [expr {$x_left + 0.3}] channel channel] \
+        [list VSS [expr {$x_left + 1.1}] channel channel] \
+        {DB 0.6 top top} {VDDA 2.0 top top} {VWP 15.8 top top}]
+
+    # rows, from each group's own base
+    # The pFET row is aligned by its top, 1.1 um of tap spacing above the
+    # tallest nFET below it.
     set ctl -0.6
-    set vss_c 4.27
-    set vhi_c 4.87
-    set gate_c 5.47
-    set base2 7.0
-    set gap 2.3
-    set order {VHI VPP VDDA VWP DR RDC NS DB CG CGO DI VSS}
-    set y [expr {$base2 + 10.3}]
-    foreach net $order {
-        set top($net) $y
-        set y [expr {$y + 0.6}]
+    set p_top 0.0
+    foreach column [concat {*}$groups] {
+        lassign $column nname nsize pname psize
+        set p_top [expr {max($p_top, [lindex $nsize 0] + 1.62 + 1.1 + [lindex $psize 0] + 1.67)}]
     }
+    set vhi_c [expr {$p_top + 0.6}]
+    set vss_c [expr {$p_top + 1.2}]
+    set gate_c [expr {$p_top + 1.8}]
+    set base_s [expr {$gate_c + 1.0}]
 
-    # VHI selector at the left of the switch row
-    mos pfet XSEL1 -6.2 [expr {$base2 + 2.835}] 4 0.5 bottom
-    mos pfet XSEL2 -3.0 [expr {$base2 + 2.835}] 4 0.5 bottom
-    strip XSEL1 left $top(VPP)
-    tie XSEL1 right $top(VHI)
-    strip XSEL2 left $top(VDDA)
-    tie XSEL2 right $top(VHI)
-    foreach {name net} {XSEL1 VDDA XSEL2 VPP} {
-        set x $dev($name,x)
-        gate_stub $name $gate_c
-        rect m2 [expr {$x - 0.18}] [expr {$gate_c - 0.18}] [expr {$x + 0.18}] [expr {$gate_c + 0.78}]
-        riser $x [expr {$gate_c + 0.6}] $top($net)
-    }
+    set base 0.0
+    set x_right 0.0
+    foreach columns $groups group_levels $levels group {0 1} {
 
-    # SUPPLY COMPARATOR
-    # The comparator and the added selector switches extend the switch row to the
-    # left, its pFETs in the switch well and its nFETs in a row lowered by 3 um.
-    # pFET strips rise to the top tracks and one local track above the row, pFET
-    # gates and nFET strips meet on the channel tracks, and nFET gates drop to
-    # tracks below. Nets that span these zones climb on metal 3 risers.
-    # device, w, l, gate net, left and right strip nets (* ties the guard ring)
-    set upper {
-        {XBIAS1 0.42 20 BIAS VHI* BIAS1} {XBIAS2 0.42 20 BIAS BIAS1 BIAS2} {XBIAS3 0.42 20 BIAS BIAS2 BIAS}
-        {XCMPD 2 16 REF VDDA REF} {XCMPP 2 16 REF VPP CMP}
-        {XSTARVEP 0.42 8 BIAS VHI* STARVEP} {XTRIGP1 0.42 1 CMP STARVEP TRIGP} {XTRIGP3 0.42 1 PICKD TRIGP VSS} {XTRIGP2 0.42 0.5 CMP TRIGP PICKD}
-        {XPICKP 1 0.5 PICKD VHI* PICKP} {XDSELP1 0.42 4 PICKP VHI* GSELP} {XDSELP2 0.42 0.5 VPP GSELP VHI*}
-        {XOVRP 1 0.5 VPP VDDA GSELP}
-        {XDSELD1 0.42 4 PICKD VHI* GSELD} {XDSELD2 0.42 0.5 VDDA GSELD VHI*} {XOVRD 1 0.5 VDDA VPP GSELD}
-        {XSELD 4 0.5 GSELD VDDA VHI*} {XSELP 4 0.5 GSELP VPP VHI*}
-    }
-    set lower {
-        {XBIASN 2 4 BIAS BIAS VSS*} {XSINKD 1.68 16 BIAS REF VSS*} {XSINKP 1.82 16 BIAS VSS* CMP}
-        {XSINKH 0.42 20 BIAS CMP HOLD} {XHOLD 0.42 0.5 PICKD HOLD VSS*} {XSTARVE 2 2 BIAS VSS* STARVE}
-        {XTRIGN1 0.42 1 CMP STARVE TRIGN} {XTRIGN3 0.42 1 PICKD TRIGN VHI} {XTRIGN2 0.42 0.5 CMP TRIGN PICKD}
-        {XPICKN 0.42 8 PICKD VSS* PICKP} {XDSELP3 0.42 4 PICKP GSELP NSELP} {XDSELP4 0.42 0.5 VPP NSELP VSS*}
-        {XDSELD3 0.42 4 PICKD GSELD NSELD} {XDSELD4 0.42 0.5 VDDA NSELD VSS*}
-    }
-    set local_y 13.4
-    set base3 -3.0
-    array set channel {
-        HOLD 1.2 STARVE 1.2 TRIGN 1.2 NSELP 1.2 NSELD 1.2 BIAS 1.8 REF 2.4 VPP 2.4 CMP 3.0
-        PICKP 3.6 VSS 4.27 VHI 4.87 PICKD 5.47 VDDA 5.47 GSELP 6.07 GSELD 6.67
-    }
-    array set below {BIAS -3.6 PICKD -4.2 CMP -4.8 PICKP -5.4 VPP -6.0 VDDA -6.6}
-
-    # rows, the upper one ending one gap left of XSEL1
-    set width 0.0
-    foreach device $upper {
-        set width [expr {$width + [lindex $device 2] + 1.63 + $gap}]
-    }
-    set x_left [expr {$dev(XSEL1,x) - 1.065 - $width}]
-    foreach row [list $upper $lower] type {pfet nfet} base [list $base2 $base3] {
-        set x $x_left
-        foreach device $row {
-            lassign $device name w l gate left right
-            set half [expr {$l / 2.0 + 0.815}]
-            set cx [expr {$x + $half}]
-            set ring [expr {$type eq "nfet" ? 0.81 : 0.835}]
-            mos $type $name $cx [expr {$base + $w / 2.0 + $ring}] $w $l bottom
-            set x [expr {$cx + $half + $gap}]
-            foreach side {left right} net [list $left $right] {
-                set tied [string match {*\*} $net]
-                set net [string trimright $net *]
-                if {$type eq "pfet"} {
-                    set y [expr {[info exists top($net)] ? $top($net) : $local_y}]
-                    if {$y == $local_y} {lappend local($net) $dev($name,$side)}
-                } else {
-                    set y $channel($net)
-                    lappend chan($net) $dev($name,$side)
+        # Each track clears every switch that reaches it.
+        set y [expr {$base + $base_s}]
+        foreach level $group_levels {
+            set floor [expr {$y + 0.6}]
+            foreach column $columns {
+                lassign $column - - - - - - stype widths left right
+                if {$left in $level || $right in $level} {
+                    set height [expr {[tcl::mathfunc::max {*}$widths] + ($stype eq "nfet" ? 1.62 : 1.67)}]
+                    set floor [expr {max($floor, $base + $base_s + $height + 0.6)}]
                 }
-                if {$tied} {tie $name $side $y} else {strip $name $side $y}
             }
-            if {$type eq "pfet"} {
-                gate_stub $name $channel($gate)
-                lappend chan($gate) $dev($name,x)
+            set y $floor
+            foreach net $level {set top($group,$net) $y}
+        }
+        set group_top $y
+        set tall 0.0
+
+        # driver and switch columns
+        set cx 0.0
+        foreach column $columns {
+            lassign $column nname nsize pname psize input sname stype widths left right
+            lassign $nsize nw nl
+            lassign $psize pw pl
+            set nx $cx
+            if {$nl < $pl} {set nx [expr {$cx + $pl / 2.0 + $nl / 2.0 + 1.04}]}
+            mos nfet $nname $nx [expr {$base + $nw / 2.0 + 0.81}] $nw $nl bottom
+            mos pfet $pname $cx [expr {$base + $p_top - $pw / 2.0 - 0.835}] $pw $pl bottom
+            tie $nname left [expr {$base + $vss_c}]
+            strip $nname right [expr {$base + $gate_c}]
+            strip $pname left [expr {$base + $gate_c}]
+            tie $pname right [expr {$base + $vhi_c}]
+            gate_stub $nname [expr {$base + $ctl}]
+            if {$nx == $cx} {
+                rect m1 [expr {$cx - 0.13}] $dev($nname,gate) [expr {$cx + 0.13}] $dev($pname,gate)
+                set gates [list $cx]
             } else {
-                gate_stub $name $below($gate)
-                lappend low($gate) $dev($name,x)
+                set x [expr {$cx - 1.0}]
+                rect m1 [expr {$x - 0.13}] [expr {$base + $ctl}] [expr {$x + 0.13}] $dev($pname,gate)
+                via1_at $x [expr {$base + $ctl}]
+                set gates [list $x $nx]
+                set id_p $pname
+                set id_n $nname
             }
-        }
-    }
+            lappend ctl_x($group,$input) {*}$gates
 
-    # risers between the zones, beside the strip that a net leaves the row on
-    foreach net {BIAS REF CMP PICKD PICKP GSELP GSELD} {
-        set x [expr {[lindex $local($net) 0] + 0.6}]
-        lappend local($net) $x
-        lappend chan($net) $x
-        if {[info exists below($net)]} {
-            lappend low($net) $x
-            riser $x $below($net) $local_y
-            via2_at $x $channel($net)
-        } else {
-            riser $x $channel($net) $local_y
-        }
-    }
-    foreach {net device} {VPP XDSELP2 VDDA XDSELD2} {
-        set x [expr {$dev($device,x) + 0.6}]
-        lappend chan($net) $x
-        lappend low($net) $x
-        riser $x $below($net) $top($net)
-        via2_at $x $channel($net)
-    }
-
-    # local tracks
-    foreach {zone heights} {local {} chan channel low below} {
-        foreach net [array names $zone] {
-            set xs [lsort -real [set ${zone}($net)]]
-            if {$zone eq "local"} {
-                set y $local_y
-            } else {
-                set y [set ${heights}($net)]
+            # driver output and switch gates
+            set sx $dev($pname,left)
+            set ring [expr {$stype eq "nfet" ? 0.81 : 0.835}]
+            set x $sx
+            set names [list $sname]
+            if {[llength $widths] > 1} {lappend names ${sname}B}
+            foreach name $names swidth $widths {
+                mos $stype $name $x [expr {$base + $base_s + $swidth / 2.0 + $ring}] $swidth 0.5 bottom
+                gate_stub $name [expr {$base + $gate_c}]
+                if {$stype eq "nfet"} {
+                    tie $name left $top($group,$left)
+                } else {
+                    strip $name left $top($group,$left)
+                    set switch_right [expr {$x + 1.54}]
+                    set tall [expr {max($tall, $swidth + 1.67)}]
+                }
+                strip $name right $top($group,$right)
+                lappend reach($group,$left) $dev($name,left)
+                lappend reach($group,$right) $dev($name,right)
+                set x [expr {$x + 2.73}]
             }
-            if {$net in {VSS VHI}} continue
-            track $y [expr {[lindex $xs 0] - 0.18}] [expr {[lindex $xs end] + 0.18}]
+            track [expr {$base + $gate_c}] [expr {$sx - 0.18}] [expr {max($x - 2.73, $dev($nname,right)) + 0.18}]
+
+            # Gate nets are labelled so that benches can probe them on a patched layout.
+            box [expr {$sx - 0.1}]um [expr {$base + $gate_c - 0.1}]um [expr {$sx + 0.1}]um [expr {$base + $gate_c + 0.1}]um
+            label G[string range $sname 2 end] c m2
+            set x_right [expr {max($x_right, $dev($nname,x) + 1.4)}]
+            set cx [expr {$cx + $pitch}]
         }
-    }
-    set x_vhi [expr {$x_left - 1.6}]
-    set x_vss [expr {$x_left - 2.4}]
-    set x_pin [expr {$x_left - 3.4}]
 
-    # driver and switch columns
-    set x 0.0
-    set x_well [expr {$dev(XSEL1,x) - 2.0}]
-    foreach column $columns {
-        lassign $column nname nsize pname psize input sname stype swidth left right
-        lassign $nsize nw nl
-        lassign $psize pw pl
-        set nhx [expr {$nl / 2.0 + 0.815}]
-        set phx [expr {$pl / 2.0 + 0.815}]
-        set nx [expr {$x + $nhx}]
-        set px [expr {$nx + $nhx + $gap + $phx}]
-        set x [expr {$px + $phx + $gap}]
-        mos nfet $nname $nx [expr {$base1 + $nw / 2.0 + 0.81}] $nw $nl bottom
-        mos pfet $pname $px [expr {$base1 + $pw / 2.0 + 0.835}] $pw $pl bottom
-        tie $nname left $vss_c
-        strip $nname right $gate_c
-        strip $pname left $gate_c
-        tie $pname right $vhi_c
-        gate_stub $nname $ctl
-        gate_stub $pname $ctl
-
-        # control input, shared by the two injector-drain drivers
-        if {[info exists ctl_x($input)]} {
-            set ctl_x($input) [list [lindex $ctl_x($input) 0] $px]
+        # wells
+        # One well under every pFET of the group. It steps up over the injector
+        # drivers, whose nFET is the taller, and stops short of the injector-drain
+        # nFET switch.
+        set well_left [expr {$dev([lindex $columns 0 5],x) - 1.54}]
+        set well_top [expr {$base + $p_top + 0.475}]
+        if {[info exists id_p]} {
+            set id_x [expr {$dev($id_p,x) - 3.29}]
+            rect nwell $id_x [expr {$well_top - 2.09 - 0.95}] [expr {$dev($id_p,x) + 3.29}] $well_top
+            unset id_p
         } else {
-            set ctl_x($input) [list $nx $px]
+            set id_x [expr {$cx - $pitch + 1.54}]
         }
+        rect nwell $well_left [expr {$well_top - 3.67 - 0.95}] $id_x $well_top
+        rect nwell $well_left [expr {$base + $p_top}] $switch_right [expr {$base + $base_s + $tall + 0.475}]
 
-        # driver output and switch gate
-        set sx $dev($pname,left)
-        set ring [expr {$stype eq "nfet" ? 0.81 : 0.835}]
-        mos $stype $sname $sx [expr {$base2 + $swidth / 2.0 + $ring}] $swidth 0.5 bottom
-        gate_stub $sname $gate_c
-        track $gate_c [expr {$dev($nname,right) - 0.18}] [expr {$sx + 0.18}]
-
-        # Gate nets are labelled so that benches can probe them on a patched layout.
-        box [expr {$sx - 0.1}]um [expr {$gate_c - 0.1}]um [expr {$sx + 0.1}]um [expr {$gate_c + 0.1}]um
-        label G[string range $sname 2 end] c m2
-        if {$stype eq "nfet"} {
-            tie $sname left $top($left)
-        } else {
-            strip $sname left $top($left)
-            set x_well [expr {$sx + 2.0}]
-        }
-        strip $sname right $top($right)
-        lappend reach($left) $dev($sname,left)
-        lappend reach($right) $dev($sname,right)
+        set group_base($group) $base
+        set base [expr {$group_top + 1.3}]
     }
-    set x_end $x
-
-    # switch well
-    rect nwell [expr {$x_left - 1.0}] [expr {$base2 - 0.5}] $x_well [expr {$base2 + 10.0}]
+    set x_right [expr {max($x_right, $dev(XSID1,x) + 2.0)}]
 
     # control pins below the drivers
-    foreach input [array names ctl_x] {
-        lassign $ctl_x($input) x1 x2
-        pin $input m2 [expr {$x1 - 0.18}] [expr {$ctl - 0.18}] [expr {$x2 + 0.18}] [expr {$ctl + 0.18}]
+    foreach key [array names ctl_x] {
+        lassign [split $key ,] group input
+        set y [expr {$group_base($group) + $ctl}]
+        set xs [lsort -real $ctl_x($key)]
+        pin $input m2 [expr {[lindex $xs 0] - 0.6}] [expr {$y - 0.18}] [expr {[lindex $xs end] + 0.6}] [expr {$y + 0.18}]
     }
     # ID drives nothing in the schematic, but it stays a port
-    set x1 [lindex $ctl_x(IDB) 0]
-    pin ID m2 [expr {$x1 - 0.18}] [expr {$ctl - 0.78}] [expr {$x1 + 1.0}] [expr {$ctl - 0.42}]
+    set x [expr {[lindex [lsort -real $ctl_x(1,IDB)] end] + 0.6 + 0.3}]
+    set y [expr {$group_base(1) + $ctl}]
+    pin ID m2 $x [expr {$y - 0.18}] [expr {$x + 0.6}] [expr {$y + 0.18}]
 
-    # channel rails and their risers to the top tracks
-    track $vss_c $x_vss $x_end
-    track $vhi_c $x_vhi $x_end
-    riser $x_vss $vss_c $top(VSS)
-    riser $x_vhi $vhi_c $top(VHI)
+    # channel rails, ported in the lower group
+    # The injector-drain nFET switch reaches VSS through a riser at its right.
+    foreach group {0 1} {
+        foreach net {VHI VSS} y [list $vhi_c $vss_c] {
+            set y [expr {$group_base($group) + $y}]
+            set channel($group,$net) $y
+            if {$group == 0} {
+                pin $net m2 $x_left [expr {$y - 0.18}] $x_right [expr {$y + 0.18}]
+            } else {
+                track $y $x_left $x_right
+            }
+        }
+    }
+    set x [expr {$dev(XSID1,x) + 1.7}]
+    riser $x $channel(1,VSS) $top(1,VSS)
+    lappend reach(1,VSS) $x
 
-    # VHI reservoir
-    set mim_x [expr {$x_end + 1.0}]
-    set mim_y [expr {$top(VHI) - 1.0}]
-    set mim_w 30
-    device sky130_fd_pr__cap_mim_m3_1 XCHI $mim_x $mim_y w $mim_w l $mim_w
-    set y $top(VHI)
-    rect m4 [expr {$mim_x - 2.2}] [expr {$y - 0.3}] [expr {$mim_x + 0.6}] [expr {$y + 0.3}]
-    rect m3 [expr {$mim_x - 3.6}] [expr {$y - 0.3}] [expr {$mim_x - 1.45}] [expr {$y + 0.3}]
-    via3 [expr {$mim_x - 2.0}] [expr {$y - 0.16}]
-    via2_at [expr {$mim_x - 3.2}] $y
-    set y $top(VSS)
-    track $y $x_end [expr {$mim_x + $mim_w + 1.0}]
-    via2_at [expr {$mim_x + $mim_w + 0.8}] $y
+    # risers between the groups
+    foreach riser $risers {
+        lassign $riser net x lower upper
+        foreach group {0 1} kind [list $lower $upper] {
+            if {$kind eq "channel"} {
+                set ends($group) $channel($group,$net)
+            } else {
+                set ends($group) $top($group,$net)
+                lappend reach($group,$net) $x
+            }
+        }
+        riser $x $ends(0) $ends(1)
+    }
 
-    # top tracks, each a port
-    # Supplies run the full width. Switched nets span only their own switches,
+    # top tracks, each net a port once
+    # VPP and VDDA run to the edges. Switched nets span only their own switches,
     # which keeps their wiring capacitance low.
-    foreach net $order {
-        set y $top($net)
-        if {$net in {VHI VPP VDDA VSS}} {
-            pin $net m2 $x_pin [expr {$y - 0.18}] $x_end [expr {$y + 0.18}]
-        } else {
-            set xs [lsort -real $reach($net)]
-            pin $net m2 [expr {[lindex $xs 0] - 0.18}] [expr {$y - 0.18}] [expr {[lindex $xs end] + 0.18}] [expr {$y + 0.18}]
+    set ported {VHI VSS}
+    foreach group {0 1} {
+        foreach level [lindex $levels $group] {
+            foreach net $level {
+                set y $top($group,$net)
+                set xs [lsort -real $reach($group,$net)]
+                set x1 [expr {[lindex $xs 0] - 0.18}]
+                set x2 [expr {[lindex $xs end] + 0.18}]
+                if {$group == 0 && $net eq "VPP"} {set x1 $x_left}
+                if {$group == 0 && $net eq "VDDA"} {
+                    set x1 $x_left
+                    set x2 $x_right
+                }
+                if {$net in $ported} {
+                    track $y $x1 $x2
+                } else {
+                    pin $net m2 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+                    lappend ported $net
+                }
+            }
         }
     }
 }

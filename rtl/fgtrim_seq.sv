@@ -10,6 +10,7 @@ module fgtrim_seq (
     input  logic [7:0] t_inject,
     input  logic [7:0] t_verify,
     input  logic       cmp_out,
+    input  logic       supply_ok,
     output logic       done,
     output logic       fail,
     output logic [1:0] stage,
@@ -60,6 +61,8 @@ module fgtrim_seq (
     logic       test_q;
     logic [2:0] start_sync;
     logic       start_edge;
+    logic [1:0] supply_sync;
+    logic       supply_good;
     logic [4:0] medium_code;
     logic [7:0] stage_limit;
     logic [15:0] stage_width;
@@ -84,6 +87,17 @@ module fgtrim_seq (
     end
 
     assign reset_n = reset_sync[1];
+
+    // SUPPLY SYNCHRONIZER
+    // Reset to low so that no run can start on the monitor's power-up value.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            supply_sync <= 2'b00;
+        else
+            supply_sync <= {supply_sync[0], supply_ok};
+    end
+
+    assign supply_good = supply_sync[1];
 
     // START SYNCHRONIZER
     // Reset to ones so that a START held high through reset is not taken as an edge.
@@ -118,15 +132,15 @@ module fgtrim_seq (
 
     // PHASE SWITCHES
     // The switch controls are a shift register that fills from p_rd and empties
-    // from p_id. Reset and every state but STEP_IN and INJECT shift it right,
-    // so any content (X at power-up too) leaves the program state in reverse
-    // order within five clocks. test_en low forces the outputs through their
-    // gates and clears the register at once, so they stay in the mission state
-    // when test_en returns, with or without a clock.
+    // from p_id. Reset, a lost supply and every state but STEP_IN and INJECT
+    // shift it right, so any content (X at power-up too) leaves the program
+    // state in reverse order within five clocks. test_en low forces the outputs
+    // through their gates and clears the register at once, so they stay in the
+    // mission state when test_en returns, with or without a clock.
     always_ff @(posedge clk or negedge test_en) begin
         if (!test_en)
             phase <= 5'd0;
-        else if (!reset_n)
+        else if (!reset_n || !supply_good)
             phase <= phase >> 1;
         else if (state == STEP_IN) begin
             if (timer == 16'd0 || !phase[3])
@@ -154,21 +168,29 @@ module fgtrim_seq (
         test_q_next = test_q;
 
         case (state)
+            // START with the supply low fails at once, before any pulse
             IDLE: begin
                 if (start_edge && phase == 5'd0) begin
-                    target_code_next = code;
-                    dac_code_next = code >> 2;
-                    inject_cycles_next = t_inject;
-                    verify_cycles_next = t_verify;
-                    stage_next = COARSE;
-                    pulsed_next = 1'b0;
-                    count_next = 8'd0;
-                    done_next = 1'b0;
-                    fail_next = 1'b0;
-                    test_q_next = 1'b1;
-                    reset_q_next = 1'b1;
-                    timer_next = 16'd3;
-                    state_next = CMP_RESET;
+                    if (supply_good) begin
+                        target_code_next = code;
+                        dac_code_next = code >> 2;
+                        inject_cycles_next = t_inject;
+                        verify_cycles_next = t_verify;
+                        stage_next = COARSE;
+                        pulsed_next = 1'b0;
+                        count_next = 8'd0;
+                        done_next = 1'b0;
+                        fail_next = 1'b0;
+                        test_q_next = 1'b1;
+                        reset_q_next = 1'b1;
+                        timer_next = 16'd3;
+                        state_next = CMP_RESET;
+                    end else begin
+                        stage_next = COARSE;
+                        count_next = 8'd0;
+                        done_next = 1'b0;
+                        fail_next = 1'b1;
+                    end
                 end
             end
 
@@ -253,6 +275,17 @@ module fgtrim_seq (
 
             default: state_next = IDLE;
         endcase
+
+        // SUPPLY LOSS
+        // A run ends in FAIL and keeps its stage and count for the tester.
+        if (state != IDLE && !supply_good) begin
+            state_next = IDLE;
+            done_next = 1'b0;
+            fail_next = 1'b1;
+            reset_q_next = 1'b0;
+            strobe_q_next = 1'b0;
+            test_q_next = 1'b0;
+        end
     end
 
     // RUN CONTROL

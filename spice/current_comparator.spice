@@ -1,4 +1,4 @@
-.subckt current_comparator SUM RST RSTB CLK CLKB OUT IB VDDA VDDL VSS
+.subckt current_comparator SUM RST RSTB CLK CLKB OUT IB EN ENB VDDA VDDL VSS
 
 * VCMP REFERENCE
 * IB (200 nA) is sourced into the pin
@@ -48,6 +48,9 @@ XSB1 QL Q1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122
 XSB2 QL QH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSB3 QL Q1 SB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSB4 SB QH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* In mission the hold latch is forced to "below", so it can never rest at its
+* metastable point and draw a crowbar current.
+XQOFF QH ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wins over XSA2 whatever the latch held
 
 * OUTPUT BUFFER ON VDDL
 * The first inverter is thick-oxide because its gate sees VDDA

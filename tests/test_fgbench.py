@@ -223,3 +223,57 @@ def test_rail_checks_fail_on_a_missing_wave(check, record, missing):
     del waves[missing]
     with pytest.raises(KeyError):
         check(times, waves, RailCorner())
+
+
+# TESTER ORDER AFTER DONE
+class OrderCorner:
+    vdd = 3.3
+    vpp = 5.25
+    vddl = 1.8
+
+
+def tester_record(vpp_off=14e-6, test_en_off=35e-6, vpp_tie=62e-6):
+    times = [1e-6 * step for step in range(0, 101)]
+    vpp = [5.25 if when < vpp_off else (0.0 if when < vpp_tie else 3.3) for when in times]
+    test_en = [1.8 if when < test_en_off else 0.0 for when in times]
+    return times, vpp, test_en
+
+
+def test_tester_order_passes_the_datasheet_order():
+    times, vpp, test_en = tester_record()
+    program.check_tester_order(times, vpp, test_en, 0.0, OrderCorner())
+
+
+def test_tester_order_rejects_swapped_or_missing_steps():
+    for record in (tester_record(test_en_off=10e-6),     # test_en low before VPP is removed
+                   tester_record(vpp_off=30e-6),         # VPP still on in the removal window
+                   tester_record(test_en_off=60e-6),     # test mode in the mission window
+                   tester_record(vpp_tie=95e-6)):        # VPP never tied
+        with pytest.raises(fgbench.BenchError):
+            program.check_tester_order(*record, 0.0, OrderCorner())
+
+
+def test_schedule_sources_follow_a_supply():
+    schedule = fgbench.Schedule()
+    schedule.set("p_rd", 1, at=1e-6)
+    lines = schedule.sources(supply="vddl")
+    assert "VP_RD p_rd_level 0 pwl(0 0 1.000000000e-06 0 1.010000000e-06 1)" in lines
+    assert "BP_RD p_rd_src 0 V=v(p_rd_level)*v(vddl)" in lines
+    assert "RP_RD p_rd_src p_rd 1k" in lines
+    assert not any(line.startswith("VP_RD p_rd_src") for line in lines)
+
+
+def test_iref_value_reads_suffixes_and_rejects_garble():
+    assert fgbench.iref_value("100n") == pytest.approx(100e-9)
+    assert fgbench.iref_value("1u") == pytest.approx(1e-6)
+    assert fgbench.iref_value("1e-08") == pytest.approx(10e-9)
+    with pytest.raises(fgbench.BenchError):
+        fgbench.iref_value("tenn")
+
+
+# OPERATING POINT
+def test_log_with_a_transient_operating_point_fails():
+    good = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert "cosim_time_reversals = 0" in fgbench.check_log(good)
+    with pytest.raises(fgbench.BenchError, match="operating point"):
+        fgbench.check_log("Warning: source stepping failed\nNote: Transient op started\n")

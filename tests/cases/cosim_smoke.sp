@@ -51,9 +51,10 @@ bdac dac_level 0 v = 0.1*(v(dac0) + 2*v(dac1) + 4*v(dac2) + 8*v(dac3) + 16*v(dac
 bcmp cmp_src 0 v = {vddl/2}*(1 + tanh((v(acc) - v(dac_level) - 0.005)/0.001))
 rcmp cmp_src cmp_out 1k
 ccmp cmp_out 0 50f
+rsupply supply_ok vddl 10k
 
 xseq clk rst_n test_en start code0 code1 code2 code3 code4
-+ ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 tv0 tv1 tv2 tv3 tv4 tv5 tv6 tv7 cmp_out
++ ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 tv0 tv1 tv2 tv3 tv4 tv5 tv6 tv7 cmp_out supply_ok
 + done fail stage0 stage1 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 dac0 dac1 dac2 dac3 dac4
 + p_rd p_cg p_wp p_bd p_id cmp_rst cmp_clk test seq_cosim
 
