@@ -3,7 +3,7 @@ SHELL := bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout-plots program test unit smoke signoff width-table crossings program-code31 program-ss-cold mission-supply vpp-sweep vpp-edges dac-start cmp-offset verify-noise model-ladder program-1u temp-drift plots flow clean
+.PHONY: all layout layout-plots program test unit smoke signoff width-table crossings program-code31 program-ss-cold mission-supply vpp-sweep vpp-edges supply-monitor boot-1n dac-start cmp-offset verify-noise model-ladder program-1u temp-drift plots flow clean
 
 all: build/hci.osdi build/fgtrim_seq.vvp layout
 
@@ -69,28 +69,21 @@ width-table: all
 	$(PYTHON) benches/width_table.py
 
 # the sign-off corners crossed, every bench nominal; a missed row fails the target too
-CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCHES := bias_loop prog_current boot verify_10n dac_match dac_start
+CROSSING_BENCHES := bias_loop prog_current boot verify_10n dac_match dac_start vddl_brownout vdda_loss boot_10n mission_idle
+comma := ,
 
 # The level-shifter deck sets its own temperature, VDDL and VH, so signoff runs it
 # at the -40 C crossings only.
 crossings: all
 	@mkdir -p build/crossings
 	@set -o pipefail; status=0; \
-	for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 \
-	      | tee build/crossings/$$bench.$$corner.log || status=1; \
-	  done; \
-	done; \
-	for corner in ss_cold_high_supply ss_cold_rc_low; do \
-	  signoff sim sweeps/crossings.toml level_shifter --corner $$corner --samples 0 \
-	    | tee build/crossings/level_shifter.$$corner.log || status=1; \
-	done; \
-	for corner in ff_hot_low_supply ss_cold_high_supply; do \
-	  signoff sim sweeps/crossings.toml program --corner $$corner --samples 0 \
-	    | tee build/crossings/program.$$corner.log || status=1; \
-	done; \
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --samples 0 -j 6 --out build/signoff/crossings \
+	  --corner ss_cold_high_supply$(comma)ff_hot_low_supply$(comma)ss_cold_rc_low$(comma)ff_hot_rc_high \
+	  | tee build/crossings/benches.log || status=1; \
+	signoff sim sweeps/crossings.toml level_shifter --corner ss_cold_high_supply$(comma)ss_cold_rc_low --samples 0 \
+	  --out build/signoff/crossings_level_shifter | tee build/crossings/level_shifter.log || status=1; \
+	signoff sim sweeps/crossings.toml program --corner ff_hot_low_supply$(comma)ss_cold_high_supply --samples 0 -j 2 \
+	  --out build/signoff/crossings_program | tee build/crossings/program.log || status=1; \
 	exit $$status
 
 # code 31 at the fast corner, where the CG comes nearest VPP
@@ -109,9 +102,23 @@ mission-supply: all
 vpp-sweep: all
 	signoff sim sweeps/fgtrim_sweeps.toml vpp_sweep --corner tt,ss_cold,ff_hot --samples 0
 
-# VHI and the pin currents on 4 V/us VPP edges in mission mode
+# VHI and the pin currents on VPP ramps through VDDA in mission mode, 1 mV/us to 4 V/us
 vpp-edges: all
 	signoff sim sweeps/fgtrim_sweeps.toml vpp_edges --corner tt,ss_cold,ff_hot --samples 0
+
+# trip points, delays and mission current of the supply monitor, twenty mismatch samples a corner
+supply-monitor: all
+	@mkdir -p build
+	set -o pipefail; { signoff sim sweeps/fgtrim_sweeps.toml supply_monitor --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	  --out build/signoff/supply_monitor_nominal && \
+	  signoff sim sweeps/fgtrim_sweeps.toml supply_monitor --corner tt,ss_cold,ff_hot --samples 20 -j 6; } \
+	  | tee build/supply_monitor.log
+
+# wait from the later of the supplies and test_en to a correct decision at the 1 nA decade
+boot-1n: all
+	@mkdir -p build
+	set -o pipefail; signoff sim sweeps/fgtrim_sweeps.toml boot_1n_wait --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	  | tee build/boot_1n.log
 
 # the stage ladder in the model from a fresh cell, codes 8 to 31, nominal and five samples a corner
 model-ladder: all

@@ -27,7 +27,7 @@ def main():
         stop = schedule.time + fgbench.CLOCK
         deck = fgbench.deck_head(corner, "read disturb")
         deck += fgbench.supplies() + schedule.sources() + fgbench.code_ties(16)
-        deck += [fgbench.top_instance(), f".ic v(xtop.fg)={fg:.6f}",
+        deck += [fgbench.top_instance(), fgbench.initial_conditions(fg),
                  ".control", fgbench.osdi_control(), "set wr_singlescale", "set wr_vecnames",
                  "save " + " ".join(WAVES),
                  f"tran 20n {stop:.6e} 0 200n",

@@ -281,8 +281,13 @@ def top_instance(code_prefix="c"):
 
 # The xhigh_po model can settle the operating point hundreds of volts off, so
 # the well, NS and VHI nets start from their real values.
-NODESET = (".nodeset v(xtop.vwp)={vdd} v(xtop.ns)={vdd} v(xtop.vref)={vdd-0.2} v(xtop.vhi)={max(vpp,vdd)}"
-           " v(xtop.cgo)={vdd-0.2} v(xtop.xota.first)={vpp-1.2} v(xtop.xota.zero)={vpp-1.2}")
+# Every bench starts in the mission state, where the program bias's dividers
+# sit at VDDA. A guess far from it sends Newton into the xhigh_po region of
+# negative body resistance at ss_cold.
+NODESET = (".nodeset v(xtop.vwp)={vdd} v(xtop.ns)={vdd} v(xtop.vref)={vdd} v(xtop.vhi)={max(vpp,vdd)}"
+           " v(xtop.xpb.ref1)={vdd} v(xtop.xpb.ref2)={vdd} v(xtop.xpb.ref3)={vdd}"
+           " v(xtop.xpb.deg1)={vdd} v(xtop.xpb.deg2)={vdd} v(xtop.xpb.deg3)={vdd}"
+           " v(xtop.cgo)={vdd-0.2} v(xtop.xota.first)={max(vpp,vdd)-1.2} v(xtop.xota.zero)={max(vpp,vdd)-1.2}")
 
 
 def check_within_rails(times, waves, low, high):
@@ -398,12 +403,20 @@ def check_prog_bias(times, waves, corner):
     check_nodes_within_junction(times, waves, PROG_BIAS_NODES, corner)
 
 
+def initial_conditions(fg, digits=6):
+    """The FG's charge, and VDDL_LOST low as it is with good supplies. Held
+    low only for the operating point, VDDL_LOST keeps the supply monitor's
+    nA-level nodes from tipping every level shifter during gmin stepping,
+    after which ngspice fell back on a transient operating point."""
+    return f".ic v(xtop.fg)={fg:.{digits}f} v(xtop.vddl_lost)=0"
+
+
 def run_transient(corner, name, lines, fg, waves, stop, step="20n", tmax="200n", fg_digits=6, control=()):
     """Runs the top level from an FG start and returns the waves, with VWP and
     the program-bias string, once the operating-point and string checks have
     passed."""
     waves = list(waves) + [wave for wave in ["v(xtop.vwp)"] + PROG_BIAS_NODES if wave not in waves]
-    deck = lines + [top_instance(), f".ic v(xtop.fg)={fg:.{fg_digits}f}",
+    deck = lines + [top_instance(), initial_conditions(fg, fg_digits),
                     ".control", osdi_control(), *control, "set wr_singlescale", "set wr_vecnames",
                     "save " + " ".join(waves), f"tran {step} {stop:.6e} 0 {tmax}",
                     f"wrdata {name}.dat " + " ".join(waves), ".endc", ".end"]

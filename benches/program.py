@@ -88,7 +88,7 @@ def program_deck(corner, code, fg_start, t_inject, iref=IREF):
     lines = fgbench.deck_head(corner, "program bench", [f".include {fgbench.ROOT}/benches/seq_cosim.spice",
                                                         '.param seq_vvp="fgtrim_seq.vvp"'])
     lines += tester_lines(corner, code, t_inject, T_VERIFY, iref) + dut_lines()
-    lines += [f".ic v(xtop.fg)={fg_start:.6f}",
+    lines += [fgbench.initial_conditions(fg_start),
               ".control",
               fgbench.osdi_control(),
               "* The XSPICE devices make ngspice force trtol to 1, whose extra time points",

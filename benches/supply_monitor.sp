@@ -13,9 +13,12 @@ kud-fgtrim supply monitor: VDDL and VDDA trip points, VDDL_LOST delay, SUPPLY_OK
 * absent (1) or held at 1.0 V (2). VPP is at the corner's level (case 0),
 * absent (1), at 5.5 V (2) or tied to VDDA (3).
 .param case_vpp=0 vdda_3v0=0 sweep_vddl=0 sweep_vdda=0 fast_vdda=0 fast_vddl=0 powerup=0
-.param pin_vdda={vdda_3v0 ? 3.0 : vdd}
-.param pin_vpp={case_vpp == 1 ? 0 : case_vpp == 2 ? 5.5 : case_vpp == 3 ? pin_vdda : vpp}
-.param pin_vddl={sweep_vddl ? 1.98 : powerup == 1 ? 0 : powerup == 2 ? 1.0 : vddl}
+.param corner_vdda={vdd}
+.param pin_vdda={vdda_3v0 ? 3.0 : corner_vdda}
+.param corner_vpp={vpp}
+.param pin_vpp={case_vpp == 1 ? 0 : case_vpp == 2 ? 5.5 : case_vpp == 3 ? pin_vdda : corner_vpp}
+.param corner_vddl={vddl}
+.param pin_vddl={sweep_vddl ? 1.98 : powerup == 1 ? 0 : powerup == 2 ? 1.0 : corner_vddl}
 VVPP vpp 0 {pin_vpp}
 VVDDA vdda vdda_step pwl(0 0 20u 0 40u {sweep_vdda*(2.8 - pin_vdda)} 1040u {sweep_vdda*(1.8 - pin_vdda)}
 + 1060u {sweep_vdda*(1.5 - pin_vdda)} 1100u {sweep_vdda*(1.5 - pin_vdda)} 1120u {sweep_vdda*(1.8 - pin_vdda)}

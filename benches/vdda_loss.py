@@ -67,8 +67,13 @@ def deck(corner, fg, t_inject, lost):
     stop = FALL_AT + FALL + OFF + RISE + MISSION_READ
     lines = fgbench.deck_head(corner, f"VDDA lost during a coarse pulse, {'lost' if lost else 'reference'}",
                               [f".include {fgbench.ROOT}/benches/seq_cosim.spice", '.param seq_vvp="fgtrim_seq.vvp"'])
+    # The reference sits 50 us in the mission state after its reset, and at the
+    # configuration's tolerance its FG crept by 0.19 mV there (ff_hot), more than
+    # half a fine step. At 1e-6 it stays within 3 uV; the run with VDDA lost
+    # does not change.
+    lines += [".option reltol=1e-6 chgtol=1e-13"]
     lines += bench_lines(corner, t_inject, lost) + program.dut_lines()
-    lines += [f".ic v(xtop.fg)={fg:.6f}",
+    lines += [fgbench.initial_conditions(fg),
               ".control", fgbench.osdi_control(), "set xtrtol=3",
               "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(WAVES),

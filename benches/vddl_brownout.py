@@ -19,6 +19,7 @@ HOLD = 100e-6              # VDDL held at the level
 EDGE = 1e-6                # VDDL fall and return
 EDGE_POINTS = 20           # breakpoints on each VDDL edge, against the xhigh_po false solution
 MISSION_READ = 20e-6       # FG read this long after VDDL returns
+TRIP_SWEEP = 2e-3          # VDDL from 1.6 to 0.5 V and back, each way
 
 
 def vddl_wave(level, fall):
@@ -75,6 +76,25 @@ def run(corner, fg, level, label):
     return measure.value_at(t, data["v(xtop.fg)"], read_at), settled
 
 
+def trip_points(corner):
+    """The supply monitor alone at VPP 5.5 V, VDDL swept slowly down to 0.5 V and up:
+    the VDDL levels at which VDDL_LOST rises and falls again."""
+    sweep = (f"VDDL vddl 0 pwl(0 1.6 20u 1.6 {20e-6 + TRIP_SWEEP:.6e} 0.5 {40e-6 + TRIP_SWEEP:.6e} 0.5"
+             f" {40e-6 + 2 * TRIP_SWEEP:.6e} 1.6)")
+    lines = fgbench.deck_head(corner, "VDDL trip points of the supply monitor")
+    lines += [f"VVPP vpp 0 {VPP}", "VDDA vdda 0 {vdd}", sweep,
+              "XSUP vpp vdda vddl 0 vhi lost supply_ok supply_monitor",
+              "CLOST lost 0 500f", "CSUPPLYOK supply_ok 0 5f",
+              ".control", f"tran 200n {60e-6 + 2 * TRIP_SWEEP:.6e}",
+              "let half = v(vhi)/2",
+              "meas tran trip_fall find v(vddl) when v(lost)=half rise=1",
+              "meas tran trip_rise find v(vddl) when v(lost)=half fall=1",
+              "print trip_fall trip_rise", ".endc", ".end"]
+    log = fgbench.run_ngspice("\n".join(lines) + "\n", "trip_points", corner.folder)
+    found = fgbench.values(log, ["trip_fall", "trip_rise"])
+    return found["trip_fall"], found["trip_rise"]
+
+
 def main():
     try:
         corner = fgbench.Corner()
@@ -83,6 +103,11 @@ def main():
         volts, amps = fgbench.read_curve(corner)
         fg = fgbench.gate_for_current(volts, amps, vddl_loss.START_FRACTION * TARGET)
         before = fgbench.child_cpu_seconds()
+        trip_fall, trip_rise = trip_points(corner)
+        print(f"vddl_trip_fall_v = {trip_fall:.6g}")
+        print(f"vddl_trip_rise_v = {trip_rise:.6g}")
+        print(f"vddl_trip_low_v = {min(trip_fall, trip_rise):.6g}")
+        print(f"vddl_trip_high_v = {max(trip_fall, trip_rise):.6g}")
         reference, _ = run(corner, fg, None, "reference")
         shifts = {}
         for level in LEVELS:

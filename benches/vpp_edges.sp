@@ -60,7 +60,7 @@ XTOP vpp vdda vddl 0 iref ibias iout c0 c1 c2 c3 c4 p_rd p_cg p_wp p_bd p_id cmp
 * The comparator's output latch holds whatever state the operating point
 * gives it, and at ff_hot that can be its middle with 60 uA through it, so it
 * starts from the state the sequencer would leave.
-.ic v(xtop.fg)={vdd - vsg_100n} v(xtop.xcmp.qh)=0 v(xtop.xcmp.ql)={vdd}
+.ic v(xtop.fg)={vdd - vsg_100n} v(xtop.xcmp.qh)=0 v(xtop.xcmp.ql)={vdd} v(xtop.vddl_lost)=0
 
 * Gear integration avoids the trapezoidal ringing of pin currents at each
 * selector step.

@@ -111,15 +111,19 @@ XPBP PBIAS PBIAS VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd
 * VDDL MONITOR
 * The pFET pair lets LOUT rest at VSS while VDDL is good, so the second stage
 * draws nothing then. XLDEF makes LOUT high when both inputs are off, as at
-* power-up with VDDL absent, and puts the trip about 40 mV above VREF.
+* power-up with VDDL absent, and puts the trip a few tens of mV above VREF.
+* At power-up LOUT starts near VHI and falls at the tail current less XLDEF's,
+* which sets how long VDDL_LOST outlasts the supplies' ramp: 25 us at ss_cold
+* with a tail of 2/2, which ate into the DAC's settling before the first
+* strobe, and 15 us with 4/2.
 * There is no hysteresis on purpose. With a latch here the top level's
 * operating point failed every stepping method in some boot decks.
-XLTAIL LTAIL PBIAS VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLTAIL LTAIL PBIAS VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see the power-up delay above
 XLINA LOUT VDDL LTAIL LTAIL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ area for offset, wide for a low Vsg at VHI 3.0 V
 XLINB LMIR VREF LTAIL LTAIL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLMIRD LMIR LMIR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching
 XLMIRO LOUT LMIR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLDEF LOUT PBIAS VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about half the tail
+XLDEF LOUT PBIAS VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=3 let VDDL_LOST drop for 1 us at power-up with VDDL absent
 XLOKN VDDL_OK LOUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, so a small rise of LOUT trips it
 XLOKP VDDL_OK PBIAS VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -129,7 +133,7 @@ XLOKP VDDL_OK PBIAS VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.
 * held to about 2.3 V with VPP absent (tt).
 XASHIFT VDDA_SHIFT VDDA_SHIFT VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ density sets the trip
 XASINK VDDA_SHIFT BIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XATAIL ATAIL PBIAS VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XATAIL ATAIL PBIAS VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XAINA AOUT VDDA_SHIFT ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XAINB AMIR VREF ATAIL ATAIL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XAMIRD AMIR AMIR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
