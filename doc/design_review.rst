@@ -20,8 +20,12 @@ comparator's REF capacitor, the width table by decade, xtrtol in the program
 bench), by a reviewer who read only the requirements, the plan and that list,
 and worked the cases by hand from the plan's own figures. Rows S1 to S5 come from
 a review of the drawn core, made by rerunning its CI on a clean clone and by
-programming a fresh cell outside the project. Rows U1 to U6 are finds made
-here while closing those rows.
+programming a fresh cell outside the project. Rows U1 to U9 are finds made
+here while closing those rows. Rows V1 to V4 come from a review of the supply
+circuits, made by rerunning their CI on a clean clone and by breaking the new
+circuits with short decks at the three corners. Rows X1 to X6 are finds made
+here while closing those rows (the supply monitor block, mission mode and the
+DAC's start-up buffer).
 
 .. list-table::
    :header-rows: 1
@@ -40,23 +44,20 @@ here while closing those rows.
      - Bias FET in its own well on NS, Ib·R_deg of 0.2 V, and a pulse width loaded by
        the tester from a table by VPP, temperature and target, made at typical
        process (tables/t_inject.csv, ``make width-table``).
-     - program bench, rows program_every_corner and programmed_error at ss_cold and
-       ff_hot. In the last whole run ss_cold needed 61 pulses nominal and up to 98
-       in its samples (steps of 0.11 to 0.19%), past the plan's 80, and one sample
-       had not reached DONE after 6.6 ms. The table holds the three corner points so far. The full sweep of
-       pulses to DONE over VPP and temperature is not built yet and is listed in
-       signoff/pending.
+     - Rows program_every_corner (DONE from 90% at every corner) and
+       programmed_error (within ±3%, five samples a corner) on the program bench,
+       which prints the pulse count. ``make crossings`` adds VPP 5.5 V at -40 C and
+       5.0 V at 85 C. A sweep of pulses to DONE over VPP and temperature is open,
+       not listed.
    * - R2
      - ff_hot, code 16 and 31: the CG must reach VPP - 0.23 V, the OTA stopped at
        VPP - 0.3 V, so the servo opens.
      - major
      - OTA swing to VPP - 0.15 V, bias FET at five times the read FET's current
        density, bias drain on VDDA while programming.
-     - program bench prints cg_margin_mv (VPP less the highest CG while injecting) at
-       every corner: 410 to 496 mV in the last whole run, but -964 mV in ss_cold
-       mismatch sample 2, where the solver blew up at a switch step (see
-       doc/failures). The row of its own and the code-31 run at ff_hot are not built
-       yet and are listed.
+     - Row cg_headroom (program.cg_margin_mv, VPP less the highest CG while
+       injecting, at least 0 mV) at every corner, and ``make program-code31`` for
+       code 31 at ff_hot, where the CG comes nearest VPP.
    * - R3
      - VDDA up while VPP is at 0 V or ramping: the VWP-to-VPP pFET and its well
        diode conduct from VDDA into the program pin.
@@ -64,7 +65,9 @@ here while closing those rows.
      - VHI = max(VPP, VDDA) from two cross-coupled pFETs biases every VPP-side well
        and supplies the VPP-rail level shifters.
      - boot bench in three supply orders (VPP last, absent, first) prints
-       vpp_backfeed_ua and the FG shift over the power cycle.
+       vpp_backfeed_ua and the FG shift over the power cycle, and ``make vpp-sweep``
+       and ``make vpp-edges`` give the VPP pin current in mission mode. The current
+       on fast VPP edges is open, listed as vpp_fast_edge.
    * - R4
      - 10 nA: while the read drain is parked the mirror gate droops and recovers
        inside the integration, moving the decision point by +4.5%.
@@ -86,10 +89,11 @@ here while closing those rows.
      - The OTA follows VREF while its loop is open (tracking state, from the bias
        drain control), and two clocks of servo settling pass before the injector
        drain steps.
-     - prog_current averages VPP plus VDDA current over a whole program phase with
-       its transitions (17 uA at tt) and prints the peak (about 0.3 mA at a switch
-       step, whose source and duration are not traced yet). The program bench prints fg_step_mv, the
-       FG excursion at the injector-drain step.
+     - Row programming_current (prog_current.total_ua, VPP plus VDDA current over
+       a whole program phase with its transitions, at most 60 uA at tt). The bench
+       also prints peak_ua, whose source at a switch step is not traced (open, not
+       listed), and the program bench prints fg_step_mv, the FG excursion at the
+       injector-drain step.
    * - R7
      - rst_n during injection flips every switch at once.
      - minor
@@ -107,8 +111,9 @@ here while closing those rows.
      - minor
      - FG as the MIM top plate, FG route over the VWP well, C(FG to VSS) at most
        0.5 fF (0.3 fF estimated in the schematic).
-     - Mission-supply bench and the extracted capacitances are not built yet and are
-       listed.
+     - fg_cell row fg_to_vss (extracted FG capacitance to VSS, at most 0.5 fF).
+       ``make mission-supply`` reads IOUT at VDDA 3.0 and 3.6 V after programming
+       at 3.3 V, and is not a row.
    * - R9
      - bias_loop with the FG returned to a fixed source: the CG has no DC path and
        the .ac reads a false margin.
@@ -126,12 +131,10 @@ here while closing those rows.
      - major (stretch)
      - Width by target decade (tables/t_inject.csv holds 1 nA to 1 uA), OTA swing
        to VPP - 0.15 V.
-     - model_range at every corner: 1 uA from a fresh cell reaches DONE at
-       -1.0% (tt), -2.3% (ss_cold) and -0.3% (ff_hot), with the injection rate
-       at 1 uA measured at 70% of that at 100 nA (ss_cold). make program-1u
-       (transistors, ss_cold, from 85%, short of the 90% aimed at) did not reach
-       DONE within its 120-pulse window at 0.11% a pulse; the CG came within
-       7.9 mV of VPP. Still open for the 1 uA decade at ss_cold.
+     - Stretch row model_range (worst model error from a fresh cell over 1 nA to
+       1 uA, at most 3%, every corner) and ``make program-1u`` (transistors, 1 uA
+       from 90% at ss_cold). Still open for the 1 uA decade at ss_cold, not
+       listed.
    * - C1
      - A fresh cell (Q near 0) reads almost nothing, and 255 pulses of the table
        width move the FG by about 0.1 V, so it can never reach 100 nA. Every
@@ -160,8 +163,9 @@ here while closing those rows.
      - The program bench removes VPP after DONE and measures IOUT only then. It
        prints iout_vpp_on_na as well. Shielding the FG from VPP and VHI is a layout
        rule for the drawn cell.
-     - program bench (error_pct with VPP at 0 V). The extracted check waits for the
-       layout and is listed.
+     - Rows programmed_error (IOUT in mission mode with VPP removed) and
+       vpp_removal (IOUT change when VPP is removed, at most 0.1%), on the core
+       with fg_cell, fg_switches and read_mirror extracted.
    * - D1
      - Boot: the DAC gate line (about 11 pF) has no start-up assist and settles
        through IREF alone, so the DAC may read 25 to 45% low at the 100 us strobe
@@ -169,13 +173,18 @@ here while closing those rows.
      - major
      - No assist built yet. The boot bench strobes at 100 us with the cell 5% below
        target as well as 5% above, so a slow DAC shows as a wrong decision.
-     - boot bench at every corner, three supply orders, both cell states.
+     - Rows boot_decision (100 nA) and boot_10n (10 nA) at every corner, each in
+       three supply orders and with test_en late, with the cell 5% above and 5%
+       below the target. ``make boot-1n`` gives the wait to a correct decision at
+       1 nA.
    * - D2
      - The boot bench would only boot a programmed cell, where a low DAC gives the
        expected decision.
      - major
      - Wrong for this bench: it boots the cell 5% above and 5% below the target.
-     - boot bench (below_decision must be 0).
+     - boot bench, rows boot_decision and boot_10n. Every case boots the cell 5%
+       above and 5% below the target, and a wrong decision on either side counts
+       in errors, which must be 0.
    * - D3
      - verify_10n: counted from the first exit clock of the program phase, the
        strobe lands at 54 us, past the 50 us limit.
@@ -201,8 +210,9 @@ here while closing those rows.
        5e-6 3.4%, at 3e-6 2.1%. Gear integration gave 9.8%. With the whole core
        extracted, 5e-6 still gave 5.4% in the first phase at tt (note on the
        first program phase).
-     - drift bench, row solver_drift (at most 5%) at every corner on the
-       extracted core: 1.18% (tt), 0.88% (ss_cold), 1.85% (ff_hot).
+     - Row solver_drift holds the drift bench's FG change per program phase with
+       injection off to 5% of the fine step, at every corner on the extracted
+       core.
    * - Q2
      - The program transient took 525 CPU s at tt and 19 to 55 minutes at
        ss_cold, CI 63 minutes. The DAC was 517 of about 790 devices.
@@ -210,9 +220,9 @@ here while closing those rows.
      - DAC of one fingered stack a bit: 93 MOSFETs with the start-up assist,
        against 517. Code 16 rechecked by the matching deck. ``set xtrtol`` was
        not used, since it blew up a run before.
-     - program bench prints cpu_s. At reltol 3e-6 with the whole core extracted,
-       the ss_cold runs took 921 to 1012 CPU s (nominal and two samples). The
-       whole-run figures and the CI wall time are in the README.
+     - The program bench prints cpu_s and points_per_pulse, ``make program-ss-cold``
+       runs the slowest corner with five samples, and .ci/run prints the CI wall
+       time, which the README records.
    * - Q3
      - ss_cold sample 4 stopped on "Timestep too small" at a gate-driver node and
        sample 2 drove the FG to -15 V. A run with VPP 0.15 V off its source still
@@ -223,23 +233,26 @@ here while closing those rows.
        Gate-driver nodes carry their extracted capacitance. Reruns of the old
        circuit did not repeat either failure, so which change removed it is not
        established (note on the ss_cold sample time step).
-     - program at ss_cold with five samples: every run DONE in 51 to 65 pulses,
-       no record rejected. Unit tests of both checks in tests/.
+     - Row programmed_error at ss_cold with five samples (also
+       ``make program-ss-cold``), where the program bench fails any record the
+       checks reject. Unit tests of the supply, step-spread and rail checks in
+       tests/test_fgbench.py.
    * - Q4
      - IOUT rose about 0.5% when VPP was removed after DONE, because the
        always-on Iref2 flowed through the VDDA well switch and VWP moved.
      - major
      - Iref2 runs only while the well is on VPP (enable in series with its sink),
        and the VDDA well switch is twice as wide.
-     - row vpp_removal (at most 0.1%): 0.020% (tt), 0.032 to 0.035% (ss_cold),
-       0.019 to 0.021% (ff_hot).
+     - Row vpp_removal holds the IOUT change when VPP is removed after DONE to
+       0.1% at every corner (program bench, extracted core).
    * - Q5
      - With ideal references the boot row passed without any DAC start-up.
      - major
      - The boot bench's IREF and IBIAS scale with VDDA and lose compliance near
        0 V. The DAC has a start-up assist on its gate line.
-     - boot at every corner prints dac_strobe_error_pct: -0.13% (tt), +0.02%
-       (ss_cold), -0.09% (ff_hot), no wrong decision.
+     - Rows boot_decision and boot_10n at every corner, with IREF and IBIAS that
+       scale with VDDA. The boot bench prints dac_strobe_error_pct, and
+       ``make dac-start`` starts the DAC alone from a discharged state.
    * - Q6
      - Staged programming: medium code, coarse stage at the slowest rate, codes
        under 8.
@@ -263,8 +276,9 @@ here while closing those rows.
      - The assist lets go near 3% of the 100 nA point. At 1 nA it still stays on.
        The old margin of two to one also let mismatch hold it on in ff_hot sample 3,
        which programmed to +11.3%.
-     - verify_10n at ss_cold and at the four crossings, programmed_error at ff_hot.
-       verify_1n (stretch) misses and is listed.
+     - Row verify_10n at ss_cold, its bench at the four crossings
+       (``make crossings``), programmed_error at ff_hot with five samples, and the
+       stretch row verify_1n at every corner.
    * - P2
      - The first drawn fg_cell gave the FG 0.65 fF to VSS against 0.5 fF, from
        fringe to the substrate at every FG edge with no neighbour.
@@ -278,7 +292,9 @@ here while closing those rows.
      - minor
      - Not fixed. The programmed-error row, which includes it, stays within
        ±3% with wide margin.
-     - benches/mirror_steer.sp (recorded in its failure note).
+     - benches/mirror_steer.sp, which no target runs (note "Read mirror output
+       differs between SUM and IOUT"), and mirror_sum_over_iout_pct from the model
+       bench. Open, listed as mirror_verify_against_mission.
    * - P4
      - The last-pulse step at fast process is 0.57 to 0.63% (ff_hot), over the
        0.5% that binds at tt, because the width table is made at typical process.
@@ -356,7 +372,8 @@ here while closing those rows.
        servo's loss of range within a run. The 1 uA transistor run at ss_cold
        brought the CG within 7.9 mV of VPP and did not reach DONE in its window.
        The datasheet does not claim 1 uA at ss_cold.
-     - make program-1u; model_range.
+     - make program-1u; model_range. Open for the 1 uA decade at ss_cold, as in
+       R11, not listed.
    * - N4
      - xtrtol=3 is not shown to keep the program bench's false charge within 5%
        of a fine step at the slow corner.
@@ -365,7 +382,9 @@ here while closing those rows.
        1e-6: tt +1% (259.5 against 256 to 259 uV), ss_cold +3.0% on average and
        +4.1% at most (128.3 uV, 126.6 to 129.7 uV, against 124.6 uV). ff_hot was
        not checked, and no row holds it.
-     - doc/failures (false charge in the program bench).
+     - Note "False charge in the program bench from the forced trtol" in
+       doc/failures. No row measures the program bench's own false charge, so
+       ff_hot is open, not listed.
    * - N5
      - t_verify of 46 and 196 cycles puts the strobe on the 50 us and 200 us
        limits with no margin.
@@ -404,8 +423,10 @@ here while closing those rows.
        one. The VHI reservoir grew to 30 x 30 um. Static VHI error at most
        37 mV; the dip while the selector changes side is 48.9 mV at ff_hot and
        133.9 mV at ss_cold, against 50 mV, and stays listed.
-     - vpp_tied row (program bench, every corner); ``make vpp-sweep``; before
-       the change the same sweep read IOUT tied +29.5% at ff_hot.
+     - Row vpp_tied holds IOUT with VPP tied to VDDA after DONE within 0.1% of
+       VPP at 0 V (program bench, every corner), and ``make vpp-sweep`` gives VHI,
+       the pin currents and IOUT over VPP. The dip at the selector's change of side
+       is open, listed as vhi_switch_over.
    * - S2
      - VDDL lost during a pulse with VPP on: the level-shifter latches hold the
        program state and the cell keeps injecting (+2.8% for 100 us at tt).
@@ -414,8 +435,10 @@ here while closing those rows.
        when VDDL falls below about 0.8 V. Every switch is back in the mission
        state 0.45 to 0.70 us after VDDL starts to fall. The datasheet gives the
        power-down order.
-     - vddl_loss row at every corner; boot case vddl_drop (VDDL lost in a fine
-       pulse); planted fault vddl_monitor_unconnected.
+     - Row vddl_loss at every corner, the boot case vddl_drop (VDDL lost in a fine
+       pulse), and rows vddl_brownout, vddl_trip_low and vddl_trip_high for a sag
+       of VDDL. Planted faults vddl_monitor_unconnected and vddl_reference_short,
+       and ``make supply-monitor`` for the trip points and delays over mismatch.
    * - S3
      - The kit's corner Vth shift scales with an instance's width, so the
        single-finger bit 0 reads +3.6% at ss and -2.9% at ff against the
@@ -442,9 +465,9 @@ here while closing those rows.
        pulse, held to reltol x chgtol. chgtol 3e-13 restores the floor that
        reltol 1e-4 had. Edge rates, node capacitance, trapezoidal damping and
        gear did not help (note "Cost of a switch step").
-     - program bench prints points_per_pulse: 1,610 at tt with every change of
-       this review in (1,609 to 1,688 over the corners and samples);
-       solver_drift at every corner; CI wall time in the README.
+     - The program bench prints points_per_pulse beside cpu_s, row solver_drift
+       holds the false charge at every corner with chgtol 3e-13, and .ci/run
+       prints the CI wall time, which the README records.
    * - U1
      - The smoke target's level-shifter check matched any value below 1 V (its
        pattern accepted e-01), so it could not catch a floating OUT.
@@ -456,8 +479,8 @@ here while closing those rows.
      - The first VDDL monitor released all 14 level shifters in about 2 ns, and
        the solver took the event in one 3.4 ns step with VHI at 7 V.
      - minor
-     - The monitor's output pFET is 0.42/4, and vddl_loss fails a record with
-       VHI more than 50 mV above both supplies.
+     - The monitor's output pFET is 0.42/4 (kept in supply_monitor), and
+       vddl_loss fails a record with VHI more than 50 mV above both supplies.
      - vddl_loss.
    * - U3
      - With the assist fixed, the off bit switches of the DAC leaked 46 pA at
@@ -477,16 +500,22 @@ here while closing those rows.
      - The comparator's output latch can start mid-rail in a mission deck with
        its controls low, drawing 60 uA from VDDA at ff_hot.
      - minor
-     - Not changed. Clocked benches reset it; the VPP sweep sets its state with
-       .ic. A mission-mode deck that reads VDDA current must do the same.
-     - vpp_sweep.
+     - Closed. XQOFF, gated by ENB, forces the hold latch low in mission mode,
+       whatever it held.
+     - Row mission_idle (VDDA current in mission mode beyond IBIAS and IOUT, at
+       most 1 uA, VPP at 0 V and tied to VDDA), whose deck leaves the latch to the
+       operating point (note "Comparator hold latch rested mid-rail in mission
+       mode"). ``make vpp-sweep`` and ``make vpp-edges`` still set it with .ic.
    * - U6
      - The level shifter's own drawn configuration cannot show its state with
-       VDDL absent alone, because the monitor sits in bias_gen.
+       VDDL absent alone, because the monitor sits in another block
+       (supply_monitor since the supply monitors were gathered in one block).
      - minor
      - Its bench must drive VDDL_LOST from the monitor or a source when the block
        is drawn.
-     - Not built yet.
+     - Not built, since level_shifter is not drawn yet, and open, not listed.
+       Meanwhile the smoke deck (tests/cases/level_shifter_ss_cold.sp) takes
+       VDDL_LOST from supply_monitor.
    * - U7
      - The kit's xhigh_po string in prog_bias has a false solution with its
        inner nodes at tens of volts either way. vddl_loss read 2014 fine steps
@@ -508,6 +537,7 @@ here while closing those rows.
        edge. Both open, listed in signoff/pending (note "VHI dips when the
        selector changes side").
      - ``make vpp-sweep`` and ``make vpp-edges``, not rows of the sign-off run.
+       Both open, listed as vhi_switch_over and vpp_fast_edge.
    * - U9
      - With the selector's comparator lagging a fast VPP edge at ff_hot, VDDA
        fed the program pin through XSEL2 and XSELP while VPP was removed (VPP
@@ -516,4 +546,105 @@ here while closing those rows.
      - Two pFETs take each added switch off at once when its supply falls a
        threshold below the other (note "Path from VDDA into VPP while VPP is
        removed").
-     - program bench's supply check at every corner and sample.
+     - program bench's supply check (VPP within 50 mV of its source) at every
+       corner and sample, and ``make vpp-edges`` on VPP ramps up to 4 V/us. The
+       current through the VPP pin on the fastest edge is open, listed as
+       vpp_fast_edge.
+   * - V1
+     - VDDL browns out to a level between the monitor's trip point and the
+       lowest VDDL at which a level shifter follows its input, with VPP at
+       5.5 V and the cell injecting. The logic ends the pulse, the shifters hold
+       the program state and VDDL_LOST stays low: FG shift -7.07 mV (about 28
+       fine steps) at tt and 0.9 V, +13.4% of IOUT at ff_hot and 0.72 V. The
+       trip point ran from 0.55 to 1.0 V with VHI and corner.
+     - blocker
+     - The VDDL monitor moved into supply_monitor and compares VDDL with VREF,
+       two thick-oxide Vgs fed from a native device's leakage. With VDDL_LOST
+       high every level shifter also opens its OUTB pull-down, so the mission
+       state holds with VDDL still partly up (note "VDDL monitor tripped below
+       the level shifters' lowest working VDDL").
+     - Rows vddl_brownout (worst FG shift over VDDL held at 0.6 to 1.5 V for
+       100 us), vddl_trip_low and vddl_trip_high at every corner; ``make
+       supply-monitor`` for VHI 3.0 to 5.5 V and 20 mismatch samples a corner;
+       planted fault vddl_reference_short.
+   * - V2
+     - VDDA lost in test mode with VPP and VDDL kept: the comparator reads below
+       target at every strobe and the sequencer pulses on to 255 pulses a stage,
+       about +67% by hand.
+     - major
+     - A VDDA monitor on VHI raises VDDL_LOST, and SUPPLY_OK, shifted to VDDL,
+       ends an active run in FAIL within three clocks with the reverse-order
+       exit; START with SUPPLY_OK low gives FAIL at once.
+     - Rows vdda_loss (FG shift after VDDA falls in a coarse pulse) and
+       vdda_loss_fail at every corner; the bench prints the switch-off time.
+       seq_bench cases for SUPPLY_OK in each stage and under reset; seq_reset.
+   * - V3
+     - DAC boot at the lower decades: 100 us after VDDA settles code 16 read
+       +24.8% (ss_cold) and +40.1% (ff_hot) at 10 nA and +496% to +684% at 1 nA,
+       with the overshoot following the VDDA ramp rate.
+     - major
+     - The slope-released assist became a start-up buffer. The bit stacks sit on
+       their own gate line, which a unity-gain buffer drives to the reference
+       pin for 110 to 130 us after EN rises, and the pin settles alone from VSS
+       (note "DAC start-up kick followed the VDDA ramp rate"). START waits
+       100 us after test_en rises.
+     - Row boot_10n at every corner (four supply orders, strobe 100 us after the
+       later of the supplies and test_en); ``make boot-1n`` for the wait at
+       1 nA; dac_start.
+   * - V4
+     - A 0.1 V/us VPP ramp through VDDA in mission mode opens a 17 to 31 uA path
+       between the pins and moves IOUT by +1.1 to +2.1% while it crosses.
+     - minor
+     - None in this release. The selector's make-before-break passes current at
+       every rate from 1 mV/us to 4 V/us, so the datasheet gives no VPP slew
+       that meets 1 uA, and every rate stays open.
+     - ``make vpp-edges`` over 1 mV/us to 4 V/us; listed in signoff/pending
+       (vpp_fast_edge).
+   * - X1
+     - With VDDA lost and VDDL present the shifters' OUT went low while the
+       input still held OUTB low, so every switch turned off rather than to the
+       mission state, for 6.6 to 7.3 us until the sequencer's own exit.
+     - major
+     - XNHOLD in series with the OUTB pull-down, opened by a local inverter of
+       VDDL_LOST (note "Switches all off, not in the mission state, after VDDA
+       is lost").
+     - vdda_loss prints switch_off_us at every corner.
+   * - X2
+     - After the benches began to reject a transient operating point, several
+       supply decks had none: gmin stepping stalled as the monitor's nA nodes
+       tipped all fifteen shifters at once. The transient operating point had
+       ignored the FG's .ic (2.75 V against 1.91 V).
+     - major (records)
+     - Every top-level bench gives VDDL_LOST an initial condition of 0 V with
+       the FG's (note "Transient operating points after the supply monitor
+       came in").
+     - The shared log check fails every bench whose log shows a transient
+       operating point; unit test in tests/test_fgbench.py.
+   * - X3
+     - vdda_loss read 1.41 fine steps at ff_hot because its reference run's FG
+       crept 0.19 mV in 50 us of mission state at reltol 3e-6.
+     - minor (records)
+     - The bench runs at reltol 1e-6 (note "vdda_loss read 1.41 fine steps at
+       ff_hot from its reference run").
+     - vdda_loss.
+   * - X4
+     - At power-up VDDL_LOST outlasted the supplies by 25 us at ss_cold, which
+       delayed the DAC's start and gave one wrong boot decision at 10 nA.
+     - major
+     - Both comparator tails doubled, 15 us at ss_cold (note "VDDL_LOST outlasted
+       the supplies by 25 us at ss_cold").
+     - boot_10n; the supply-monitor deck prints the power-up release.
+   * - X5
+     - With VDDL at 1.0 V during power-up the VDDL monitor reads it as good until
+       VREF has passed 1.0 V: 32 us (tt), 1.8 ms (ss_cold), 1.4 us (ff_hot).
+     - minor
+     - None. VREF runs on pA at ss_cold. The datasheet asks for VDDL within its
+       range, or absent, at power-up, and the shifters start in the mission
+       state.
+     - Supply-monitor deck (powerup_blind_us), ``make supply-monitor``.
+   * - X6
+     - The mission current is close to its limit at ff_hot, where the read
+       mirror's bias, kept on in mission, and the supply monitor make most of it.
+     - minor
+     - IB_MIR at L = 8, about 140 nA.
+     - Row mission_idle at every corner.

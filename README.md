@@ -7,22 +7,23 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md).
 ## Block diagram
 
 ```
- VPP ──[VHI selector + supply comparator]── VHI (switch wells, VPP-rail level shifters, OTA switch wells)
-  │          [prog_bias]──(−)[ota]──┐        tracking while the servo loop is open
-  │           R_deg, R_ref     out  │
- [fg_switches]──VWP──┐   NS         CG
-  │        ┌─────────┴──[fg_cell]───┤        injector, bias and read pFETs on one gate,
- VDDA      │ injector   bias   read │        cap_mim_m3_1 control capacitor
-  │        │   D          D      D  │
-  │        │   └VSS(prog) └VDDA  └──[read_mirror]──┬── IOUT (mission)
-  │        │                         cascode       └──►[current_comparator]──► CMP_OUT
-  │  [target_dac] ◄── IREF (100 nA), CODE[4:0] ──────────►┘     ▲
-  │  [bias_gen] ◄── IBIAS (1 uA)                                 │ CMP_RST, CMP_CLK
- VDDL ─[level_shifter] x 14 ◄── phase controls ◄── [fgtrim_seq] ◄── CLK, RST_N, TEST_EN, START, CODE, T_INJECT, T_VERIFY
-  └──[VDDL monitor in bias_gen, on VHI]── VDDL_LOST: every level shifter to the mission state
+ VPP ─┬─[supply_monitor: VHI selector, VDDL and VDDA monitors]── VHI (switch wells, VPP-rail shifters, OTA wells)
+ VDDA ┤                                  │ VDDL_LOST: every level shifter to the mission state
+ VDDL ┘                                  └ SUPPLY_OK ──────────────────────────────────────────┐
+  │          [prog_bias]──(−)[ota]──┐        tracking while the servo loop is open              │
+  │           R_deg, R_ref     out  │                                                           │
+ [fg_switches]──VWP──┐   NS         CG                                                          │
+  │        ┌─────────┴──[fg_cell]───┤        injector, bias and read pFETs on one gate,         │
+ VDDA      │ injector   bias   read │        cap_mim_m3_1 control capacitor                     │
+  │        │   D          D      D  │                                                           │
+  │        │   └VSS(prog) └VDDA  └──[read_mirror]──┬── IOUT (mission)                           │
+  │        │                         cascode       └──►[current_comparator]──► CMP_OUT          │
+  │  [target_dac] ◄── IREF, CODE[4:0]; start-up buffer ──►┘     ▲                               │
+  │  [bias_gen] ◄── IBIAS (1 uA)                                 │ CMP_RST, CMP_CLK              │
+ VDDL ─[level_shifter] x 15 ◄── phase controls, TEST_EN ◄── [fgtrim_seq] ◄── CLK, RST_N, TEST_EN, START, CODE ◄┘
 ```
 
-fg_cell, fg_switches and read_mirror are drawn in Magic (layout/draw.tcl) from the kit's device generators. The rest of the circuit is schematic.
+fg_cell, fg_switches and read_mirror are drawn in Magic (layout/draw.tcl) from the kit's device generators. The rest of the circuit is schematic. With test_en low (mission mode) the OTA, program bias, DAC, comparator and second reference are off, and the part draws under 1 uA from VDDA beyond IBIAS and IOUT.
 
 | fg_cell | fg_switches | read_mirror |
 |---|---|---|

@@ -45,36 +45,64 @@ The sequencer's pins, all on VDDL:
 
 ## Supplies
 
-The supplies may come up and go down in any order. VHI, the internal supply of the switch wells and of the five level shifters on the program side, follows the higher of VPP and VDDA. A small comparator on VHI selects VDDA until VPP is about 21 mV above it (tt) and returns near +3 mV, so VPP tied to VDDA reads from VDDA. Over corners and 40 mismatch samples the upper threshold was 15 to 38 mV, measured before its hold sink was lengthened by a quarter. No static current path joins VPP and VDDA. At the change of side the incoming switch closes just before the outgoing one opens, which keeps VHI up and passes a few uA from VPP into VDDA for tens of ns in a slow sweep.
+The supplies may come up and go down in any order. VHI, the internal supply of the switch wells and of the five level shifters on the program side, follows the higher of VPP and VDDA. A small comparator on VHI selects VDDA until VPP is about 21 mV above it (tt) and returns near +3 mV, so VPP tied to VDDA reads from VDDA. No static current path joins VPP and VDDA. At the change of side the incoming switch closes just before the outgoing one opens, which keeps VHI up and passes current from VPP into VDDA while the comparator switches (table below).
 
-VPP should move slowly through the band from VDDA to VDDA + 1 V. On a 4 V/us edge the comparator lags, and for about 100 ns VHI leaves the higher supply by up to 1 V and tens of uA pass between VPP and VDDA (table below). Edges between 0.5 mV/us (the sweep) and 4 V/us were not simulated.
+VPP should stay away from the band from VDDA to VDDA + 1 V in mission mode, or pass through it with the part in test mode. The overlap at the change of side passes more than 1 uA between the pins at every ramp rate that was simulated, from 1 mV/us to 4 V/us, so no VPP slew is given at which the pin current stays under 1 uA (VPP ramp table below).
 
-A monitor on VHI watches VDDL. When VDDL falls below about 0.8 V it pulls every level shifter's output low, which is the mission state that test_en low also forces, so no switch can stay in the program state without the logic. The switches are back in the mission state 0.45 to 0.70 us after VDDL starts to fall, whatever VPP does.
+### Supply monitors
+
+The supply monitor on VHI watches VDDL and VDDA against VREF, two thick-oxide Vgs fed from a native device's leakage. When either supply falls below its trip point it raises VDDL_LOST, which forces every level shifter into the mission state whether VDDL is still present or not, so no switch can stay in the program state. The VDDA monitor also drives SUPPLY_OK, shifted down to VDDL, into the sequencer, which ends an active run in FAIL within three clocks and leaves the program phase in reverse order. START with SUPPLY_OK low gives FAIL at once.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| VDDL trip, falling, VHI 3.0 V / corner VPP / 5.5 V | 1.357 / 1.360 / 1.363 V | 1.361 / 1.366 / 1.371 V | 1.314 / 1.324 / 1.324 V | schematic supply_monitor, supply-monitor deck |
+| VDDL trip, rising, VHI 3.0 V | 1.369 V | 1.380 V | 1.323 V | same |
+| VDDA trip, falling, VPP held / VPP absent | 2.426 / 2.160 V | 2.556 / 2.484 V | 2.292 / 1.944 V | same |
+| VDDL_LOST delay after VDDL or VDDA falls through its trip at 1 V/us | 224 / 361 ns | 243 / 252 ns | 200 / 460 ns | same |
+| Switches back in the mission state after VDDA falls through 2.5 V | 0.42 us | 0.29 us | 0.52 us | schematic top level, vdda_loss |
+| FAIL after VDDA falls through 2.5 V | 2.6 us | 3.0 us | 3.3 us | schematic top level and sequencer RTL, vdda_loss |
+| VDDL_LOST released after the supplies settle at power-up, VPP absent | | 15 us | | schematic top level, boot deck |
+| Monitor blind at power-up with VDDL at 1.0 V | 32 us | 1.8 ms | 1.4 us | schematic supply_monitor, supply-monitor deck |
+| Block current from VDDA, VPP absent, mission mode | 338 nA | 182 nA | 556 nA | same |
+
+Every level shifter stops following its input below about 1.0 to 1.2 V of VDDL, and the logic needs 1.62 V, so the VDDL trip sits between the two. With VDDL held at any level from 0.6 to 1.5 V for 100 us while the logic ends a coarse pulse at VPP 5.5 V, the FG moves by at most 0.14 of a fine step (vddl_brownout). The monitor has no hysteresis. At power-up VREF rises slowly at ss_cold (it runs on pA), and until it passes VDDL the monitor reads a low VDDL as good, so VDDL should be either absent or within its range while VDDA comes up.
+
+### Order
 
 Recommended order:
 - Power-up: VDDA and VDDL with test_en and rst_n low, then VPP when programming.
 - Power-down: take test_en low (or let the run finish), then remove VPP, then VDDL and VDDA.
 
-Losing VDDL first in the middle of a pulse is safe but not recommended. It moves the FG by 0.011 to 0.26 of a fine step at the corners (vddl_loss), and the pulse it interrupts leaves the cell below its target.
+Losing VDDL or VDDA in the middle of a pulse is safe but not recommended. It moves the FG by at most 0.26 of a fine step (vddl_loss) or 0.85 of a fine step (vdda_loss) at the corners, and the pulse it interrupts leaves the cell below its target. The tester sees FAIL after a VDDA loss.
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | IOUT with VPP tied to VDDA against VPP at 0 V | 0.0003% | 0.0009% | 0.0003% | extracted core, program |
-| FG shift with VDDL lost in a coarse pulse, VPP held 1 ms (fine steps) | 0.052 | 0.011 | 0.256 | extracted core, vddl_loss |
+| FG shift with VDDL lost in a coarse pulse, VPP held 1 ms (fine steps) | 0.033 | 0.010 | 0.170 | extracted core, vddl_loss |
+| FG shift with VDDL held at 0.6 to 1.5 V for 100 us, worst level (fine steps) | 0.115 | 0.097 | 0.135 | extracted core, vddl_brownout |
+| FG shift with VDDA lost in a coarse pulse (fine steps) | 0.17 | 0.015 | 0.85 | extracted core and sequencer RTL, vdda_loss |
 | VHI below max(VPP, VDDA) in a slow VPP sweep, worst | 41.5 mV | 32.0 mV | 51.7 mV | schematic top level, extracted fg_switches, make vpp-sweep |
-| Current from the part into VDDA, VPP rising at 4 V/us | 87 uA | 62 uA | 126 uA | same, make vpp-edges |
-| Current out through the VPP pin, VPP falling at 4 V/us | 44 uA | 22 uA | 64 uA | same, make vpp-edges |
-| Static current of the VHI selector's comparator, mission mode | 0.28 uA | 0.16 uA | 0.41 uA | schematic fg_switches, kit process corner at the corner's temperature and VDDA |
 
-The VDDL monitor draws 27 nA from VHI at 3.3 V and 0.44 uA at 5.25 V (tt, schematic bias_gen).
+## Mission mode
+
+With test_en low the OTA, the program bias, the target DAC (its cascodes off and its reference pin held at VSS), the comparator and the second reference are off, and the comparator's hold latch is forced low. The read path stays on: the FG terminals at VDDA, the read mirror with its bias of about 140 nA from IBIAS, and the supply monitor. IOUT carries the programmed current whether VPP is at 0 V or tied to VDDA.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| VDDA current beyond IBIAS and IOUT, VPP at 0 V | 0.62 uA | 0.47 uA | 0.85 uA | extracted core, mission_idle |
+| Same, VPP tied to VDDA | 0.67 uA | 0.50 uA | 0.92 uA | extracted core, mission_idle |
+| IOUT change between test mode and mission mode (test_en falling after DONE) | | | | extracted core, program |
 
 ## Programming
 
 1. Power VDDA and VDDL with test_en and rst_n low. The switches are in the mission state from power-up.
 2. Run the clock, release rst_n, and wait at least five clocks before START (two for the reset synchroniser and three for the START synchroniser).
 3. Raise test_en and apply VPP. Set code, t_inject from the width table for VPP, temperature and target decade, and t_verify for the decade.
-4. Pulse start for at least two clocks, and wait for done or fail.
-5. Remove VPP (0 V or VDDA) and take test_en low. IOUT then carries the programmed current.
+4. Wait at least 100 us after the later of test_en rising and the supplies settling, for the DAC's start-up (about 1 ms at the 1 nA decade, see below).
+5. Pulse start for at least two clocks, and wait for done or fail.
+6. Remove VPP (0 V or VDDA), then take test_en low. IOUT then carries the programmed current.
+
+The DAC starts when test_en rises. Its bit stacks sit on their own gate line, which a unity-gain buffer drives to the reference pin for 110 to 130 us while the reference diode settles alone from VSS. The program bench raises START 103.2 us after test_en. At the 10 nA decade the first decision 100 us after the later of the supplies and test_en is right at every corner (boot_10n). At the 1 nA decade the gate line settles on IREF alone, and the wait to a correct decision is given in the table below.
 
 One START runs up to three stages. Each opens with a verify, injects with its own width and DAC code, and stops at its first comparator flip. A coarse or medium stage whose first verify flips is skipped, so a cell already near its target goes straight to the fine stage.
 
