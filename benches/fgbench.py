@@ -281,12 +281,7 @@ def top_instance(code_prefix="c"):
 
 # The xhigh_po model can settle the operating point hundreds of volts off, so
 # the well, NS and VHI nets start from their real values.
-# Every bench starts in the mission state, where the program bias's dividers
-# sit at VDDA. A guess far from it sends Newton into the xhigh_po region of
-# negative body resistance at ss_cold.
-NODESET = (".nodeset v(xtop.vwp)={vdd} v(xtop.ns)={vdd} v(xtop.vref)={vdd} v(xtop.vhi)={max(vpp,vdd)}"
-           " v(xtop.xpb.ref1)={vdd} v(xtop.xpb.ref2)={vdd} v(xtop.xpb.ref3)={vdd}"
-           " v(xtop.xpb.deg1)={vdd} v(xtop.xpb.deg2)={vdd} v(xtop.xpb.deg3)={vdd}"
+NODESET = (".nodeset v(xtop.vwp)={vdd} v(xtop.ns)={vdd} v(xtop.vref)={vdd-0.2} v(xtop.vhi)={max(vpp,vdd)}"
            " v(xtop.cgo)={vdd-0.2} v(xtop.xota.first)={max(vpp,vdd)-1.2} v(xtop.xota.zero)={max(vpp,vdd)-1.2}")
 
 

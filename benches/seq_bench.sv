@@ -237,7 +237,8 @@ module seq_bench;
                 else fall[index] = $realtime;
             end
 
-        if (watch && test_en === 1'b1) begin
+        // a lost supply takes every control out at once, as test_en low does
+        if (watch && test_en === 1'b1 && !(supply_ok === 1'b0 && switches === 5'd0)) begin
             if (!thermometer(switches) || changed(switches, switches_last) > 1)
                 step_error($sformatf("switches %b to %b", switches_last, switches));
         end
@@ -267,7 +268,7 @@ module seq_bench;
 
         if (switches[0] === 1'b0 && switches_last[0] === 1'b1) begin
             // rst_n takes p_id back at once, up to two clocks ahead of p_bd
-            if (watch && full_pulse && test_en === 1'b1 &&
+            if (watch && full_pulse && test_en === 1'b1 && supply_ok === 1'b1 &&
                 !((spaced(fall[4], fall[3], 1) ||
                    (rst_n === 1'b0 && fall[3] - fall[4] > PERIOD - 1.0 && fall[3] - fall[4] < 2 * PERIOD + 1.0)) &&
                   spaced(fall[3], fall[2], 1) &&
@@ -461,27 +462,37 @@ module seq_bench;
         check(pulses[0] + pulses[1] + pulses[2] == 1, "pulses after test_en returned");
     endtask
 
-    // Drops supply_ok at a falling clock edge and follows the run to FAIL and the
-    // switch controls out.
-    task automatic drop_supply();
+    // Drops supply_ok at a falling clock edge, or for a fifth of a clock between
+    // two edges, and follows the run to FAIL with every control out at once.
+    task automatic drop_supply(input bit glitch = 1'b0);
         real   dropped;
         int    waited, kept_stage, kept_count, kept_pulses;
         logic [4:0] held;
+        bit    raised;
         @(negedge clk);
         cut = 1'b1;
+        held = switches;
+        raised = 1'b0;
         supply_ok = 1'b0;
         dropped = $realtime;
+        #1;
+        check({p_id, p_bd, p_wp, p_cg, p_rd} === 5'd0 && {cmp_rst, cmp_clk, test} === 3'd0,
+              $sformatf("controls %b and %b 1 ns after supply_ok fell", {p_id, p_bd, p_wp, p_cg, p_rd},
+                        {cmp_rst, cmp_clk, test}));
+        if (glitch) begin
+            #(PERIOD / 5 - 1);
+            supply_ok = 1'b1;
+        end
         kept_stage = stage;
         kept_count = count;
         kept_pulses = pulses[0] + pulses[1] + pulses[2];
-        held = switches;
         waited = 0;
         budget += 10;
         while (!fail && waited < 10) begin
             @(posedge clk);
             #1;
             waited++;
-            if (!fail) held |= switches;
+            if (!switches_off()) raised = 1'b1;
         end
         check(fail && !done && waited <= 3, $sformatf("done %b fail %b %0d clocks after supply_ok fell",
                                                      done, fail, waited));
@@ -492,19 +503,12 @@ module seq_bench;
         check(switches_off() && outputs_known(), "not idle six clocks after the supply FAIL");
         check(pulses[0] + pulses[1] + pulses[2] == kept_pulses, "a pulse started after supply_ok fell");
 
-        // The switches go on stepping in until FAIL. The highest control then falls
-        // within three clocks of the drop and each one below it a clock later.
-        check(thermometer(held), $sformatf("switches %b at the drop", held));
+        // Every control that was high fell with supply_ok and none came back.
+        check(!raised, "a control rose again before FAIL");
         for (int index = 4; index >= 0; index--)
-            if (held[index] === 1'b1) begin
-                if (index == 4 || held[index + 1] !== 1'b1)
-                    check(fall[index] > dropped && fall[index] < dropped + 3 * PERIOD + 1.0,
-                          $sformatf("control %0d fell %.0f ns after supply_ok", index, fall[index] - dropped));
-                else
-                    check(spaced(fall[index + 1], fall[index], 1),
-                          $sformatf("controls %0d and %0d fell %0d clocks apart", index + 1, index,
-                                    clocks_between(fall[index + 1], fall[index])));
-            end
+            if (held[index] === 1'b1)
+                check(fall[index] >= dropped && fall[index] < dropped + 1.0,
+                      $sformatf("control %0d fell %.0f ns after supply_ok", index, fall[index] - dropped));
 
         @(negedge clk) supply_ok = 1'b1;
         clocks(3);
@@ -514,9 +518,9 @@ module seq_bench;
     // Starts a run whose cell does not move from between the stage's own codes, and
     // drops supply_ok in the stage's first injection, in its first verify after a
     // pulse, or as the switches step in for its second pulse.
-    task automatic supply_case(input int stage_level, input string where);
+    task automatic supply_case(input int stage_level, input string where, input bit glitch = 1'b0);
         real start_current;
-        begin_case($sformatf("supply_%s_%s", stage_name(stage_level), where));
+        begin_case($sformatf("supply_%s_%s%s", stage_name(stage_level), where, glitch ? "_glitch" : ""));
         set_rates(TINY_RATE, 0.0);
         case (stage_level)
             0: start_current = 0.5 * target(stage_code(16, 0));
@@ -546,7 +550,7 @@ module seq_bench;
                   "not integrating at the drop");
         else
             check({p_id, p_bd, p_wp, p_cg, p_rd} === 5'b00011, "switches not stepping in at the drop");
-        drop_supply();
+        drop_supply(glitch);
         check(pulses[stage_level] == 1 && pulses[0] + pulses[1] + pulses[2] == 1,
               $sformatf("pulses %0d %0d %0d, expected one in the stage", pulses[0], pulses[1], pulses[2]));
         check_monitor();
@@ -820,6 +824,8 @@ module seq_bench;
             supply_case(level, "verify");
             supply_case(level, "step_in");
         end
+        supply_case(0, "inject", 1'b1);
+        supply_case(2, "inject", 1'b1);
 
         // START WITH THE SUPPLY LOW
         begin_case("supply_start");

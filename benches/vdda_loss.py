@@ -3,7 +3,12 @@
 stage from a cell at a tenth of its target, and VDDA falls in the injection
 with VPP and VDDL held, then returns. The FG shift is taken against the same
 run with VDDA kept and the pulse ended by a reset at the moment VDDA starts
-to fall. The run with VDDA lost must end in FAIL."""
+to fall. The run with VDDA lost must end in FAIL.
+
+usage: vdda_loss.py [vddl]   (vddl: VDDL dips to 1.25 V for 20 us instead,
+                             below the monitor's trip and above the level at
+                             which the shifters stop following, and returns
+                             while the coarse pulse would still be running)"""
 import os
 import sys
 
@@ -23,7 +28,11 @@ RISE = 10e-6
 EDGE_POINTS = 50           # breakpoints on each VDDA edge, against the xhigh_po false solution
 MISSION_READ = 25e-6       # FG read this long after VDDA returns
 THRESHOLD = 2.5            # VDDA level from which the switch-off and FAIL delays are counted
-WAVES = ["v(xtop.fg)", "v(xtop.cg)", "v(xtop.vwp)", "v(xtop.vhi)", "v(vdda)", "v(p_id)", "v(fail)", "v(done)",
+DIP_LEVEL = 1.25           # VDDL in the dip
+DIP_FALL = 1e-6
+DIP_HOLD = 20e-6
+DIP_THRESHOLD = 1.3        # VDDL level from which the delays are counted in the dip
+WAVES = ["v(xtop.fg)", "v(xtop.cg)", "v(xtop.vwp)", "v(xtop.vhi)", "v(vdda)", "v(vddl)", "v(p_id)", "v(fail)", "v(done)",
          "v(supply_ok)", "v(stage0)", "v(stage1)"] + vddl_loss.GATE_WAVES + fgbench.PROG_BIAS_NODES
 
 # REFERENCES
@@ -46,12 +55,21 @@ def vdda_wave():
     return pairs
 
 
-def bench_lines(corner, t_inject, lost):
+def vddl_wave():
+    """PWL pairs of VDDL dipping to DIP_LEVEL at FALL_AT for DIP_HOLD."""
+    back = FALL_AT + DIP_FALL + DIP_HOLD
+    return ["0 {vddl}", f"{FALL_AT:.9e} {{vddl}}", f"{FALL_AT + DIP_FALL:.9e} {DIP_LEVEL}",
+            f"{back:.9e} {DIP_LEVEL}", f"{back + DIP_FALL:.9e} {{vddl}}"]
+
+
+def bench_lines(corner, t_inject, lost, dip=False):
     """The program bench's tester with VPP held, references that collapse
-    with VDDA, and either VDDA lost or a reset at FALL_AT."""
+    with VDDA, and either VDDA lost (or VDDL dipping) or a reset at FALL_AT."""
     lines = []
     for line in program.tester_lines(corner, CODE, t_inject, program.T_VERIFY):
-        if line.startswith("VDDA ") and lost:
+        if line.startswith("VDDL ") and lost and dip:
+            line = f"VDDL vddl 0 pwl({' '.join(vddl_wave())})"
+        elif line.startswith("VDDA ") and lost and not dip:
             line = f"VDDA vdda 0 pwl({' '.join(vdda_wave())})"
         elif line.startswith("BVPP "):
             line = "BVPP vpp_src 0 V={vpp}"
@@ -63,16 +81,17 @@ def bench_lines(corner, t_inject, lost):
     return lines + REFERENCES
 
 
-def deck(corner, fg, t_inject, lost):
+def deck(corner, fg, t_inject, lost, dip=False):
     stop = FALL_AT + FALL + OFF + RISE + MISSION_READ
-    lines = fgbench.deck_head(corner, f"VDDA lost during a coarse pulse, {'lost' if lost else 'reference'}",
+    lines = fgbench.deck_head(corner, f"{'VDDL dip' if dip else 'VDDA lost'} during a coarse pulse, "
+                                      f"{'lost' if lost else 'reference'}",
                               [f".include {fgbench.ROOT}/benches/seq_cosim.spice", '.param seq_vvp="fgtrim_seq.vvp"'])
     # The reference sits 50 us in the mission state after its reset, and at the
     # configuration's tolerance its FG crept by 0.19 mV there (ff_hot), more than
     # half a fine step. At 1e-6 it stays within 3 uV; the run with VDDA lost
     # does not change.
     lines += [".option reltol=1e-6 chgtol=1e-13"]
-    lines += bench_lines(corner, t_inject, lost) + program.dut_lines()
+    lines += bench_lines(corner, t_inject, lost, dip) + program.dut_lines()
     lines += [fgbench.initial_conditions(fg),
               ".control", fgbench.osdi_control(), "set xtrtol=3",
               "set wr_singlescale", "set wr_vecnames",
@@ -90,9 +109,9 @@ def delay_after(times, signal, level, edge, start):
     return later[0] - start if later else None
 
 
-def run(corner, fg, t_inject, lost):
+def run(corner, fg, t_inject, lost, dip=False):
     name = "lost" if lost else "reference"
-    text, stop = deck(corner, fg, t_inject, lost)
+    text, stop = deck(corner, fg, t_inject, lost, dip)
     log = fgbench.run_ngspice(text, name, corner.folder)
     data = measure.load_wrdata(os.path.join(corner.folder, f"{name}.dat"), WAVES)
     t = data["time"]
@@ -114,9 +133,10 @@ def run(corner, fg, t_inject, lost):
               "done": measure.value_at(t, data["v(done)"], read_at) > half,
               "cpu": fgbench.values(log, ["cpu_s"])["cpu_s"]}
     if lost:
-        crossing = delay_after(t, data["v(vdda)"], THRESHOLD, "fall", FALL_AT)
+        supply, level = ("v(vddl)", DIP_THRESHOLD) if dip else ("v(vdda)", THRESHOLD)
+        crossing = delay_after(t, data[supply], level, "fall", FALL_AT)
         if crossing is None:
-            raise fgbench.BenchError("VDDA never falls through the threshold")
+            raise fgbench.BenchError(f"{supply} never falls through the threshold")
         crossing += FALL_AT
         result["switch_off"] = vddl_loss.settle_time(t, data, levels, data["v(xtop.vhi)"], crossing,
                                                      FALL_AT + FALL + OFF)
@@ -126,6 +146,10 @@ def run(corner, fg, t_inject, lost):
 
 
 def main():
+    words = sys.argv[1:]
+    if words not in ([], ["vddl"]):
+        fgbench.fail(__doc__)
+    dip = words == ["vddl"]
     try:
         corner = fgbench.Corner()
         row = fgbench.width_table_row(corner)
@@ -134,7 +158,7 @@ def main():
         fg = fgbench.gate_for_current(volts, amps, START_FRACTION * TARGET)
         fgbench.link_sequencer(corner.folder)
         reference = run(corner, fg, row["cycles"], lost=False)
-        lost = run(corner, fg, row["cycles"], lost=True)
+        lost = run(corner, fg, row["cycles"], lost=True, dip=dip)
         if reference["fail"] or reference["done"]:
             raise fgbench.BenchError("the reference run ends with DONE or FAIL after its reset")
         steps = vddl_loss.shift_in_steps(reference["fg"], lost["fg"], fine_step)

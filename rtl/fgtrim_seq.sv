@@ -62,7 +62,9 @@ module fgtrim_seq (
     logic [2:0] start_sync;
     logic       start_edge;
     logic [1:0] supply_sync;
+    logic       supply_clear_n;
     logic       supply_good;
+    logic       supply_hold;
     logic [4:0] medium_code;
     logic [7:0] stage_limit;
     logic [15:0] stage_width;
@@ -89,12 +91,16 @@ module fgtrim_seq (
     assign reset_n = reset_sync[1];
 
     // SUPPLY SYNCHRONIZER
-    // Reset to low so that no run can start on the monitor's power-up value.
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n)
+    // supply_ok low clears it at once, so a dip shorter than a clock is still
+    // seen, and it is released two clocks after supply_ok returns. Reset holds
+    // it low, so no run can start on the monitor's power-up value.
+    assign supply_clear_n = reset_n & supply_ok;
+
+    always_ff @(posedge clk or negedge supply_clear_n) begin
+        if (!supply_clear_n)
             supply_sync <= 2'b00;
         else
-            supply_sync <= {supply_sync[0], supply_ok};
+            supply_sync <= {supply_sync[0], 1'b1};
     end
 
     assign supply_good = supply_sync[1];
@@ -132,16 +138,20 @@ module fgtrim_seq (
 
     // PHASE SWITCHES
     // The switch controls are a shift register that fills from p_rd and empties
-    // from p_id. Reset, a lost supply and every state but STEP_IN and INJECT
-    // shift it right, so any content (X at power-up too) leaves the program
-    // state in reverse order within five clocks. test_en low forces the outputs
-    // through their gates and clears the register at once, so they stay in the
-    // mission state when test_en returns, with or without a clock.
+    // from p_id. Reset and every state but STEP_IN and INJECT shift it right, so
+    // any content (X at power-up too) leaves the program state in reverse order
+    // within five clocks. test_en low forces the outputs through their gates and
+    // clears the register at once, so they stay in the mission state when
+    // test_en returns, with or without a clock. A lost supply does the same
+    // through supply_good, because VDDL_LOST has already forced the analog core
+    // into the mission state and must not release it into a program state.
     always_ff @(posedge clk or negedge test_en) begin
         if (!test_en)
             phase <= 5'd0;
-        else if (!reset_n || !supply_good)
+        else if (!reset_n)
             phase <= phase >> 1;
+        else if (!supply_good)
+            phase <= 5'd0;
         else if (state == STEP_IN) begin
             if (timer == 16'd0 || !phase[3])
                 phase <= {phase[3:0], 1'b1};
@@ -340,13 +350,16 @@ module fgtrim_seq (
     // and the mirror on IOUT at once, even with no tester clock at power-up.
     // Reset also takes the injector drain back at once, the first step out,
     // so a reset held with the clock stopped cannot leave the cell injecting.
-    assign p_rd    = test_en & phase[0];
-    assign p_cg    = test_en & phase[1];
-    assign p_wp    = test_en & phase[2];
-    assign p_bd    = test_en & phase[3];
-    assign p_id    = test_en & reset_n & phase[4];
-    assign cmp_rst = test_en & reset_q;
-    assign cmp_clk = test_en & strobe_q;
-    assign test    = test_en & test_q;
+    // Under reset supply_good is low as well, and the switches step out in order.
+    assign supply_hold = supply_good | ~reset_n;
+
+    assign p_rd    = test_en & supply_hold & phase[0];
+    assign p_cg    = test_en & supply_hold & phase[1];
+    assign p_wp    = test_en & supply_hold & phase[2];
+    assign p_bd    = test_en & supply_hold & phase[3];
+    assign p_id    = test_en & reset_n & supply_good & phase[4];
+    assign cmp_rst = test_en & supply_hold & reset_q;
+    assign cmp_clk = test_en & supply_hold & strobe_q;
+    assign test    = test_en & supply_hold & test_q;
 
 endmodule

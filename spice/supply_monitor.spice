@@ -161,9 +161,11 @@ XLOSTN VDDL_LOST LOSTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 
 * SUPPLY_OK ON VDDL
 * The first inverter is thick-oxide because its gate sees VHI. SUPPLY_OK
-* follows VDDA_OK, not its complement, so it is low whenever VHI is gone.
-XSOKP1 SUPPLY_OKB VDDA_OK VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide against 1.62 V gate drive at ss_cold
-XSOKN1 SUPPLY_OKB VDDA_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* follows LOSTB, high only while both monitors read good, so the sequencer
+* ends its run whenever VDDL_LOST has forced the core into the mission state,
+* and SUPPLY_OK is low whenever VHI is gone.
+XSOKP1 SUPPLY_OKB LOSTB VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide against 1.62 V gate drive at ss_cold
+XSOKN1 SUPPLY_OKB LOSTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSOKP2 SUPPLY_OK SUPPLY_OKB VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSOKN2 SUPPLY_OK SUPPLY_OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -126,8 +126,12 @@ XBOFF BT ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122
 XTAIL TAIL BT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BUFFER
-XM1 MD PIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gates on PIN and LINE
-XM2 OX LINE TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pair's offset moves LINE while the window is open and so the DAC
+* current at the first strobe. Measured at 10 nA over 8 mismatch samples:
+* at w=1 l=2 a sigma of 12.5 to 13.9%, at 16/16 2.8 to 3.1% (three corners),
+* with about 0.3 pF more on PIN and LINE.
+XM1 MD PIN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2 OX LINE TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM3 MD MD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vsg puts MD near the line, offset under 0.5 mV at 10 nA
 XM4 OX MD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMOFF MD EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

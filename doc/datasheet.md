@@ -15,6 +15,8 @@ The cell's injector, bias and read pFETs (g5v0d10v5) share one poly gate with a 
 | IREF | sunk from the pin | DAC reference, 100 nA for the 100 nA decade (code 16 gives IREF) |
 | IBIAS | sunk from the pin | bias reference, 1 uA |
 | IOUT | 0.5 V to VDDA - 0.5 V | programmed current, sunk, mission mode |
+| TEST_EN | VDDL, in | high for test mode (programming and verify), low for mission mode; also to the sequencer |
+| SUPPLY_OK | VDDL, out | high while both supply monitors read good; to the sequencer's supply_ok |
 
 The sequencer's pins, all on VDDL:
 
@@ -23,6 +25,7 @@ The sequencer's pins, all on VDDL:
 | clk | in | tester clock, 1 MHz |
 | rst_n | in | reset, asserted at once and released on a clock edge; the injector drain goes back at once and the other switches leave the program state in reverse order, one clock a step |
 | test_en | in | low forces the mission state at once, with or without a clock, and abandons a run |
+| supply_ok | in | from SUPPLY_OK; low takes every switch control out at once and ends an active run in FAIL within three clocks, a START while it is low gives FAIL at once, and it counts as high two clocks after it returns |
 | start | in | a rising edge starts a run; ignored during a run |
 | code[4:0] | in | target code |
 | t_inject[7:0] | in | fine injection width in clock cycles |
@@ -51,7 +54,7 @@ VPP should stay away from the band from VDDA to VDDA + 1 V in mission mode, or p
 
 ### Supply monitors
 
-The supply monitor on VHI watches VDDL and VDDA against VREF, two thick-oxide Vgs fed from a native device's leakage. When either supply falls below its trip point it raises VDDL_LOST, which forces every level shifter into the mission state whether VDDL is still present or not, so no switch can stay in the program state. The VDDA monitor also drives SUPPLY_OK, shifted down to VDDL, into the sequencer, which ends an active run in FAIL within three clocks and leaves the program phase in reverse order. START with SUPPLY_OK low gives FAIL at once.
+The supply monitor on VHI watches VDDL and VDDA against VREF, two thick-oxide Vgs fed from a native device's leakage. When either supply falls below its trip point it raises VDDL_LOST, which forces every level shifter into the mission state whether VDDL is still present or not, so no switch can stay in the program state. SUPPLY_OK, shifted down to VDDL, falls with VDDL_LOST. The sequencer then takes every switch control out at once, as the core already is, and ends an active run in FAIL, so the switches cannot return to a program state when VDDL_LOST is released. A dip shorter than a clock is caught as well. START with SUPPLY_OK low gives FAIL at once.
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
