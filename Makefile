@@ -88,52 +88,54 @@ crossings: all
 
 # code 31 at the fast corner, where the CG comes nearest VPP
 program-code31: all
-	signoff sim sweeps/fgtrim_sweeps.toml program_code31 --corner ff_hot --samples 0
+	signoff sim sweeps/fgtrim_sweeps.toml program_code31 --corner ff_hot --samples 0 --out build/signoff/program_code31
 
 # program transients at ss_cold, nominal and five samples, for the CPU time of the longest run
 program-ss-cold: all
-	signoff sim signoff/fgtrim.toml program --corner ss_cold --samples 5
+	signoff sim signoff/fgtrim.toml program --corner ss_cold --samples 5 --out build/signoff/program_ss_cold
 
 # IOUT at VDDA 3.0, 3.3 and 3.6 V after programming at 3.3 V, for the datasheet
 mission-supply: all
-	signoff sim signoff/fgtrim.toml mission_supply --corner tt,ss_cold,ff_hot --samples 0
+	signoff sim signoff/fgtrim.toml mission_supply --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/mission_supply
 
 # VHI, pin currents and IOUT over VPP from 0 to 5.5 V in mission mode
 vpp-sweep: all
-	signoff sim sweeps/fgtrim_sweeps.toml vpp_sweep --corner tt,ss_cold,ff_hot --samples 0
+	signoff sim sweeps/fgtrim_sweeps.toml vpp_sweep --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/vpp_sweep
 
 # VHI and the pin currents on VPP ramps through VDDA in mission mode, 1 mV/us to 4 V/us
 vpp-edges: all
-	signoff sim sweeps/fgtrim_sweeps.toml vpp_edges --corner tt,ss_cold,ff_hot --samples 0
+	signoff sim sweeps/fgtrim_sweeps.toml vpp_edges --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/vpp_edges
 
 # trip points, delays and mission current of the supply monitor, twenty mismatch samples a corner
 supply-monitor: all
 	@mkdir -p build
 	set -o pipefail; { signoff sim sweeps/fgtrim_sweeps.toml supply_monitor --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
 	  --out build/signoff/supply_monitor_nominal && \
-	  signoff sim sweeps/fgtrim_sweeps.toml supply_monitor --corner tt,ss_cold,ff_hot --samples 20 -j 6; } \
+	  signoff sim sweeps/fgtrim_sweeps.toml supply_monitor --corner tt,ss_cold,ff_hot --samples 20 -j 6 \
+	  --out build/signoff/supply_monitor; } \
 	  | tee build/supply_monitor.log
 
 # wait from the later of the supplies and test_en to a correct decision at the 1 nA decade
 boot-1n: all
 	@mkdir -p build
-	set -o pipefail; signoff sim sweeps/fgtrim_sweeps.toml boot_1n_wait --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	set -o pipefail; signoff sim sweeps/fgtrim_sweeps.toml boot_1n_wait --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/signoff/boot_1n \
 	  | tee build/boot_1n.log
 
 # the stage ladder in the model from a fresh cell, codes 8 to 31, nominal and five samples a corner
 model-ladder: all
 	set -o pipefail; { signoff sim sweeps/fgtrim_sweeps.toml model_ladder --corner tt,ss_cold,ff_hot --samples 0 -j 8 \
 	  --out build/signoff/model_ladder_nominal && \
-	  signoff sim sweeps/fgtrim_sweeps.toml model_ladder --corner tt,ss_cold,ff_hot --samples 5 -j 8; } \
+	  signoff sim sweeps/fgtrim_sweeps.toml model_ladder --corner tt,ss_cold,ff_hot --samples 5 -j 8 \
+	  --out build/signoff/model_ladder; } \
 	  | tee build/model_ladder.log
 
 # the 1 uA decade from 90% on transistors, at the corner where gm/I is lowest
 program-1u: all
-	set -o pipefail; signoff sim sweeps/fgtrim_sweeps.toml program_1u --corner ss_cold --samples 0 | tee build/program_1u.log
+	set -o pipefail; signoff sim sweeps/fgtrim_sweeps.toml program_1u --corner ss_cold --samples 0 --out build/signoff/program_1u | tee build/program_1u.log
 
 # IOUT at -40, 25 and 85 C after programming at 25 C, and the mission-mode VDDA current
 temp-drift: all
-	set -o pipefail; signoff sim sweeps/fgtrim_sweeps.toml temp_drift --corner tt --samples 0 | tee build/temp_drift.log
+	set -o pipefail; signoff sim sweeps/fgtrim_sweeps.toml temp_drift --corner tt --samples 0 --out build/signoff/temp_drift | tee build/temp_drift.log
 
 # the datasheet's curves in doc/datasheet, from the runs of model-ladder
 plots:
@@ -141,17 +143,17 @@ plots:
 	build/plot-env/bin/python doc/plots.py
 
 dac-start: all
-	signoff sim sweeps/fgtrim_sweeps.toml dac_start dac_match --corner tt,ss_cold,ff_hot --samples 0
+	signoff sim sweeps/fgtrim_sweeps.toml dac_start dac_match --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/dac_start
 
 # untrimmed comparator offset at the 100 nA and 10 nA verify timing, twenty mismatch samples a corner
 cmp-offset: all
-	set -o pipefail; { signoff sim sweeps/fgtrim_sweeps.toml cmp_offset --corner tt,ss_cold,ff_hot --samples 20 -j 6 && \
+	set -o pipefail; { signoff sim sweeps/fgtrim_sweeps.toml cmp_offset --corner tt,ss_cold,ff_hot --samples 20 -j 6 --out build/signoff/cmp_offset && \
 	  signoff sim sweeps/fgtrim_sweeps.toml cmp_offset --corner tt --samples 100 -j 6 --out build/signoff/cmp_offset_100; } \
 	  | tee build/cmp_offset.log
 
 # noise of one 10 nA verify decision, estimated from .noise
 verify-noise: all
-	signoff sim sweeps/fgtrim_sweeps.toml verify_noise --corner tt,ss_cold,ff_hot --samples 0
+	signoff sim sweeps/fgtrim_sweeps.toml verify_noise --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/verify_noise
 
 clean:
 	rm -rf build

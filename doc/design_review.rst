@@ -25,7 +25,10 @@ here while closing those rows. Rows V1 to V4 come from a review of the supply
 circuits, made by rerunning their CI on a clean clone and by breaking the new
 circuits with short decks at the three corners. Rows X1 to X6 are finds made
 here while closing those rows (the supply monitor block, mission mode and the
-DAC's start-up buffer).
+DAC's start-up buffer). Rows W1 to W10 come from a review of
+those changes by a reviewer who read only the requirements, the plan and the
+list of changes; the figures in them come from decks run here while closing
+the rows.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +51,7 @@ DAC's start-up buffer).
        programmed_error (within ±3%, five samples a corner) on the program bench,
        which prints the pulse count. ``make crossings`` adds VPP 5.5 V at -40 C and
        5.0 V at 85 C. A sweep of pulses to DONE over VPP and temperature is open,
-       not listed.
+       pending key pulses_over_vpp_temperature.
    * - R2
      - ff_hot, code 16 and 31: the CG must reach VPP - 0.23 V, the OTA stopped at
        VPP - 0.3 V, so the servo opens.
@@ -373,7 +376,7 @@ DAC's start-up buffer).
        brought the CG within 7.9 mV of VPP and did not reach DONE in its window.
        The datasheet does not claim 1 uA at ss_cold.
      - make program-1u; model_range. Open for the 1 uA decade at ss_cold, as in
-       R11, not listed.
+       R11, pending key program_1u_ss_cold.
    * - N4
      - xtrtol=3 is not shown to keep the program bench's false charge within 5%
        of a fine step at the slow corner.
@@ -384,7 +387,7 @@ DAC's start-up buffer).
        not checked, and no row holds it.
      - Note "False charge in the program bench from the forced trtol" in
        doc/failures. No row measures the program bench's own false charge, so
-       ff_hot is open, not listed.
+       ff_hot is open, pending key program_false_charge_ff_hot.
    * - N5
      - t_verify of 46 and 196 cycles puts the strobe on the 50 us and 200 us
        limits with no margin.
@@ -648,3 +651,79 @@ DAC's start-up buffer).
      - minor
      - IB_MIR at L = 8, about 140 nA.
      - Row mission_idle at every corner.
+   * - W1
+     - A VPP ramp through VDDA in mission mode passes more than 1 uA between the
+       pins at every rate the selector's comparator cannot follow.
+     - major
+     - None yet. The datasheet gives no VPP slew at which the pin current stays
+       under 1 uA; every measured rate stands in signoff/pending with its figures.
+     - ``make vpp-edges``; pending key vpp_fast_edge.
+   * - W2
+     - A VDDL dip to 1.25 V, below the VDDL monitor's trip but above the
+       sequencer's own reset, left SUPPLY_OK high: the logic could leave a
+       pulse on while the shifters were forced to mission.
+     - blocker
+     - SUPPLY_OK follows both monitors (its first inverter takes LOSTB), and the
+       sequencer's supply synchroniser is cleared at once by SUPPLY_OK low, so
+       every control falls in the same clock-free path (note "A VDDL dip left
+       SUPPLY_OK high").
+     - Rows vddl_dip (FG shift at most one fine step) and vddl_dip_fail (FAIL
+       raised) at every corner.
+   * - W3
+     - A SUPPLY_OK pulse shorter than two clocks was missed by the two-flop
+       synchroniser, so the run went on after the switches had returned.
+     - major
+     - The synchroniser is cleared asynchronously by SUPPLY_OK low and every
+       pulse control is gated by it without a clock.
+     - seq_bench cases with a glitch of a fifth of a clock in the inject phase,
+       at the coarse and fine stages.
+   * - W4
+     - At ss_cold the reference of the supply monitor stalls near 0.92 V after
+       a cold power-up and reaches 1.31 V only after about 5 ms, so the VDDL
+       trip point is low for that time.
+     - major
+     - None yet. The datasheet asks for 5 ms after a cold power-up before
+       programming.
+     - Supply-monitor deck (``make supply-monitor``); pending key
+       supply_monitor_cold_start.
+   * - W5
+     - The DAC start-up buffer's input pair (1/2) gave its offset to the DAC
+       current at the first strobe: a sigma of 12.5 to 13.9% at 10 nA over 8
+       mismatch samples.
+     - major
+     - Input pair 16/16: sigma 2.8 to 3.1% at the three corners (range -3.2 to
+       +6.2%), nominal start-up unchanged (note "DAC start-up buffer offset").
+       Not yet held at 10 nA over mismatch.
+     - Rows boot and boot_10n (nominal); pending key boot_over_mismatch.
+   * - W6
+     - The wait to a correct decision at the 1 nA decade is not in the
+       datasheet's procedure.
+     - minor
+     - The procedure gives it from the recorded run.
+     - ``make boot-1n``.
+   * - W7
+     - The mission-current row must include the supply block, which stays on
+       in mission.
+     - major
+     - mission_idle measures the whole VDDA current beyond IBIAS and IOUT,
+       supply block included.
+     - Row mission_idle at every corner.
+   * - W8
+     - Neither monitor has hysteresis, so a supply resting at the trip point
+       can make SUPPLY_OK chatter.
+     - minor
+     - None. Each fall of SUPPLY_OK clears the run to FAIL and returns every
+       switch; a rise starts nothing until START.
+     - seq_bench supply cases; rows vddl_brownout and vdda_loss.
+   * - W9
+     - The pull-up that returns the switches with VDDA lost is weak.
+     - minor
+     - Measured: switch-off 0.29 to 0.52 us after VDDA crosses its trip, inside
+       the 1 us of the plan.
+     - Row vdda_loss (switch_off printed).
+   * - W10
+     - On the FAIL path a control could stay high for a clock after SUPPLY_OK
+       falls.
+     - minor
+     - Every control is ANDed with the supply hold, so all fall together.
+     - seq_bench drop cases (controls off 1 ns after the drop).

@@ -65,6 +65,7 @@ module fgtrim_seq (
     logic       supply_clear_n;
     logic       supply_good;
     logic       supply_hold;
+    logic       phase_clear_n;
     logic [4:0] medium_code;
     logic [7:0] stage_limit;
     logic [15:0] stage_width;
@@ -143,10 +144,13 @@ module fgtrim_seq (
     // within five clocks. test_en low forces the outputs through their gates and
     // clears the register at once, so they stay in the mission state when
     // test_en returns, with or without a clock. A lost supply does the same
-    // through supply_good, because VDDL_LOST has already forced the analog core
-    // into the mission state and must not release it into a program state.
-    always_ff @(posedge clk or negedge test_en) begin
-        if (!test_en)
+    // at once: supply_ok low clears the register as test_en does, under reset
+    // too, because VDDL_LOST has already forced the analog core into the
+    // mission state and must not release it into a program state.
+    assign phase_clear_n = test_en & supply_ok;
+
+    always_ff @(posedge clk or negedge phase_clear_n) begin
+        if (!phase_clear_n)
             phase <= 5'd0;
         else if (!reset_n)
             phase <= phase >> 1;
@@ -350,7 +354,8 @@ module fgtrim_seq (
     // and the mirror on IOUT at once, even with no tester clock at power-up.
     // Reset also takes the injector drain back at once, the first step out,
     // so a reset held with the clock stopped cannot leave the cell injecting.
-    // Under reset supply_good is low as well, and the switches step out in order.
+    // Under reset supply_good is low as well, and the switches step out in order
+    // unless supply_ok falls, which clears the phase register at once.
     assign supply_hold = supply_good | ~reset_n;
 
     assign p_rd    = test_en & supply_hold & phase[0];

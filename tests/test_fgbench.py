@@ -232,7 +232,7 @@ class OrderCorner:
     vddl = 1.8
 
 
-def tester_record(vpp_off=14e-6, test_en_off=35e-6, vpp_tie=62e-6):
+def make_tester_record(vpp_off=14e-6, test_en_off=35e-6, vpp_tie=62e-6):
     times = [1e-6 * step for step in range(0, 101)]
     vpp = [5.25 if when < vpp_off else (0.0 if when < vpp_tie else 3.3) for when in times]
     test_en = [1.8 if when < test_en_off else 0.0 for when in times]
@@ -240,15 +240,15 @@ def tester_record(vpp_off=14e-6, test_en_off=35e-6, vpp_tie=62e-6):
 
 
 def test_tester_order_passes_the_datasheet_order():
-    times, vpp, test_en = tester_record()
+    times, vpp, test_en = make_tester_record()
     program.check_tester_order(times, vpp, test_en, 0.0, OrderCorner())
 
 
 def test_tester_order_rejects_swapped_or_missing_steps():
-    for record in (tester_record(test_en_off=10e-6),     # test_en low before VPP is removed
-                   tester_record(vpp_off=30e-6),         # VPP still on in the removal window
-                   tester_record(test_en_off=60e-6),     # test mode in the mission window
-                   tester_record(vpp_tie=95e-6)):        # VPP never tied
+    for record in (make_tester_record(test_en_off=10e-6),     # test_en low before VPP is removed
+                   make_tester_record(vpp_off=30e-6),         # VPP still on in the removal window
+                   make_tester_record(test_en_off=60e-6),     # test mode in the mission window
+                   make_tester_record(vpp_tie=95e-6)):        # VPP never tied
         with pytest.raises(fgbench.BenchError):
             program.check_tester_order(*record, 0.0, OrderCorner())
 
