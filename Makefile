@@ -72,16 +72,14 @@ width-table: all
 CROSSING_BENCHES := bias_loop prog_current boot verify_10n dac_match dac_start vddl_brownout vdda_loss boot_10n mission_idle
 comma := ,
 
-# The level-shifter deck sets its own temperature, VDDL and VH, so signoff runs it
-# at the -40 C crossings only.
+# The level-shifter deck sets its own process, temperature, VDDL and VH, and
+# make smoke runs it in CI, so it is not crossed here.
 crossings: all
 	@mkdir -p build/crossings
 	@set -o pipefail; status=0; \
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --samples 0 -j 6 --out build/signoff/crossings \
 	  --corner ss_cold_high_supply$(comma)ff_hot_low_supply$(comma)ss_cold_rc_low$(comma)ff_hot_rc_high \
 	  | tee build/crossings/benches.log || status=1; \
-	signoff sim sweeps/crossings.toml level_shifter --corner ss_cold_high_supply$(comma)ss_cold_rc_low --samples 0 \
-	  --out build/signoff/crossings_level_shifter | tee build/crossings/level_shifter.log || status=1; \
 	signoff sim sweeps/crossings.toml program --corner ff_hot_low_supply$(comma)ss_cold_high_supply --samples 0 -j 2 \
 	  --out build/signoff/crossings_program | tee build/crossings/program.log || status=1; \
 	exit $$status

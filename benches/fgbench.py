@@ -399,11 +399,15 @@ def check_prog_bias(times, waves, corner):
 
 
 def initial_conditions(fg, digits=6):
-    """The FG's charge, and VDDL_LOST low as it is with good supplies. Held
-    low only for the operating point, VDDL_LOST keeps the supply monitor's
+    """The FG's charge, VDDL_LOST low as it is with good supplies, and the
+    well on VDDA, where the switches hold it in the verify and mission states.
+    Held only for the operating point, VDDL_LOST keeps the supply monitor's
     nA-level nodes from tipping every level shifter during gmin stepping,
-    after which ngspice fell back on a transient operating point."""
-    return f".ic v(xtop.fg)={fg:.{digits}f} v(xtop.vddl_lost)=0"
+    after which ngspice fell back on a transient operating point, and VWP
+    keeps Newton off the program-bias string's false solutions, which
+    nodesets alone moved from one crossing corner to another.
+    check_operating_point still reads VWP after its release."""
+    return f".ic v(xtop.fg)={fg:.{digits}f} v(xtop.vddl_lost)=0 v(xtop.vwp)={{vdd}}"
 
 
 def run_transient(corner, name, lines, fg, waves, stop, step="20n", tmax="200n", fg_digits=6, control=()):
