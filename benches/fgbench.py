@@ -371,6 +371,11 @@ def supplies(iref="100n", vpp="{vpp}"):
             "CSUPPLYOK supply_ok 0 5f"]
 
 
+def mission_supplies(iref="100n", vpp="{vpp}"):
+    """The same supplies with test_en held low, the mission mode."""
+    return ["RTEN test_en 0 10k" if line.startswith("RTEN ") else line for line in supplies(iref, vpp)]
+
+
 # The kit's xhigh_po model conducts less at very high voltage, so a series
 # string has a second solution with its inner nodes at tens of volts either
 # way. Newton can land there after a long time step, and the rest of the run

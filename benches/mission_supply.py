@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Mission supply: the cell is set for 100 nA at VDDA 3.3 V, then VDDA moves
-to 3.0 and 3.6 V with the FG charge held, and IOUT is read at each level."""
+to 3.0 and 3.6 V with the FG charge held, and IOUT is read at each level in
+mission mode (test_en low)."""
 import os
 import sys
 
@@ -29,7 +30,7 @@ def main():
         programmed_at = [f".param vdd={PROGRAMMED_AT}"]
         volts, amps = fgbench.read_curve(corner, extra=programmed_at)
         lines = fgbench.deck_head(corner, "mission supply", programmed_at)
-        supplies = [line for line in fgbench.supplies(vpp="0") if not line.startswith("VDDA ")]
+        supplies = [line for line in fgbench.mission_supplies(vpp="0") if not line.startswith("VDDA ")]
         fg, calibrated = fgbench.calibrate_gate(corner, TARGET, fgbench.gate_for_current(volts, amps, TARGET),
                                                 volts, amps, extra=programmed_at)
         fgbench.check_calibrated(calibrated, TARGET)

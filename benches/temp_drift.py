@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Temperature drift: the cell is set for 100 nA at 25 C, then read in mission
-mode with the FG charge held at -40, 25 and 85 C. Also prints the VDDA current
-in mission mode at each temperature, with VPP at 0 V."""
+mode (test_en low) with the FG charge held at -40, 25 and 85 C. Also prints the
+whole VDDA current in mission mode at each temperature, with VPP at 0 V, IBIAS
+and IOUT included."""
 import os
 import sys
 
@@ -19,14 +20,11 @@ def mission_read(corner, fg, temp):
     """IOUT and the VDDA current, each averaged over the last 14 us of a 60 us
     mission-mode transient; the FG voltage in the verify state does not depend
     on temperature, so the same .ic holds the same charge."""
-    # One comparator strobe first: from the operating point the decision hold
-    # latch can sit at its metastable point and draw a crowbar current that a
-    # real latch, once it has decided, never does.
+    # The tester's controls stay low; test_en low forces the mission state.
     schedule = fgbench.Schedule()
     schedule.wait(2)
-    schedule.verify(16)
     lines = fgbench.deck_head(corner, f"mission read at {temp} C", [f".temp {temp}"])
-    lines += fgbench.supplies(vpp="0") + schedule.sources() + fgbench.code_ties(16)
+    lines += fgbench.mission_supplies(vpp="0") + schedule.sources() + fgbench.code_ties(16)
     data = fgbench.run_transient(corner, f"mission_{temp:g}", lines, fg, WAVES, 60e-6,
                                  step="50n", tmax="500n", fg_digits=7)
     t = data["time"]

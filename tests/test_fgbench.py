@@ -277,3 +277,18 @@ def test_log_with_a_transient_operating_point_fails():
     assert "cosim_time_reversals = 0" in fgbench.check_log(good)
     with pytest.raises(fgbench.BenchError, match="operating point"):
         fgbench.check_log("Warning: source stepping failed\nNote: Transient op started\n")
+
+
+def test_mission_supplies_tie_test_en_low_only():
+    test = fgbench.supplies(vpp="0")
+    mission = fgbench.mission_supplies(vpp="0")
+    assert "RTEN test_en vddl 10k" in test and "RTEN test_en vddl 10k" not in mission
+    assert "RTEN test_en 0 10k" in mission
+    assert [line for line in test if not line.startswith("RTEN ")] == \
+        [line for line in mission if not line.startswith("RTEN ")]
+
+
+def test_initial_conditions_hold_fg_monitor_and_well():
+    line = fgbench.initial_conditions(1.5)
+    assert line.startswith(".ic ") and "v(xtop.fg)=1.500000" in line
+    assert "v(xtop.vddl_lost)=0" in line and "v(xtop.vwp)={vdd}" in line

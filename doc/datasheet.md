@@ -25,7 +25,7 @@ The sequencer's pins, all on VDDL:
 | clk | in | tester clock, 1 MHz |
 | rst_n | in | reset, asserted at once and released on a clock edge; the injector drain goes back at once and the other switches leave the program state in reverse order, one clock a step |
 | test_en | in | low forces the mission state at once, with or without a clock, and abandons a run |
-| supply_ok | in | from SUPPLY_OK; low takes every switch control out at once and ends an active run in FAIL within three clocks, a START while it is low gives FAIL at once, and it counts as high two clocks after it returns |
+| supply_ok | in | from SUPPLY_OK; low takes every switch control out at once, under reset too, and ends an active run in FAIL at the next clock edge; a START while it is low gives FAIL at once, and it counts as high two clocks after it returns |
 | start | in | a rising edge starts a run; ignored during a run |
 | code[4:0] | in | target code |
 | t_inject[7:0] | in | fine injection width in clock cycles |
@@ -98,7 +98,7 @@ With test_en low the OTA, the program bias, the target DAC (its cascodes off and
 
 ## Programming
 
-1. Power VDDA and VDDL with test_en and rst_n low. The switches are in the mission state from power-up.
+1. Power VDDA and VDDL with test_en and rst_n low. The switches are in the mission state from power-up. After a cold power-up wait 5 ms before programming: at ss_cold the supply monitor's reference needs that long to reach its value, and until then the VDDL trip point sits low (open, see the supply monitors above).
 2. Run the clock, release rst_n, and wait at least five clocks before START (two for the reset synchroniser and three for the START synchroniser).
 3. Raise test_en and apply VPP. Set code, t_inject from the width table for VPP, temperature and target decade, and t_verify for the decade.
 4. Wait at least 100 us after the later of test_en rising and the supplies settling, for the DAC's start-up (about 1 ms at the 1 nA decade, see below).
