@@ -122,8 +122,9 @@ def dac_bits(corner, iref, vsum):
         lines += [f"VB{bit} b{bit} 0 {{vdd*(floor(code/{weight}) - 2*floor(code/{2 * weight}))}}",
                   f"VB{bit}B b{bit}b 0 {{vdd - vdd*(floor(code/{weight}) - 2*floor(code/{2 * weight}))}}"]
     codes = " b0 b0b b1 b1b b2 b2b b3 b3b b4 b4b park parkb"
-    lines += [f"XDAC iref{codes} out min ib vdda 0 target_dac",
-              f"XUNIT irefu{codes} outu minu ibu vdda 0 target_dac_unit",
+    # EN high and ENB low, as in test mode
+    lines += [f"XDAC iref{codes} out min ib vdda 0 vdda 0 target_dac",
+              f"XUNIT irefu{codes} outu minu ibu vdda 0 vdda 0 target_dac_unit",
               ".control"]
     for code in DAC_CODES:
         lines += [f"alterparam code={code}", "reset", "op", f"let code{code} = i(VOUT)",
@@ -182,7 +183,8 @@ def comparator_decision(corner, delta, t_verify, name="model_comparator"):
         "RRSTB rstb_src rstb 1k",
         "RCLK clk_src clk 1k",
         "RCLKB clkb_src clkb 1k",
-        "XCMP sum rst rstb clk clkb out ib vdda vddl 0 current_comparator",
+        "* EN high and ENB low, as in test mode",
+        "XCMP sum rst rstb clk clkb out ib vdda 0 vdda vddl 0 current_comparator",
         "COUT out 0 5f",
         ".nodeset v(xcmp.qh)=0 v(xcmp.ql)={vdd}",
         ".control",

@@ -70,14 +70,16 @@ save v(vpp) v(vdda) v(xtop.vhi) i(vvpp) i(vdda)
 foreach rate 1e3 1e4 1e5 1e6 4e6
   alterparam rate = $rate
   reset
-  * a time step of about 5 mV of VPP, within 5 ns and 1 us
+  * a time step of about 5 mV of VPP, within 5 ns and 100 ns; with steps of
+  * up to 1 us the 1 mV/us ramp stepped across the selector's change of side
+  * and gave a false VHI of 5.8 V and 1.3 mA at the pins
   let span = 1.3 / $rate
   let tmax = 5e-3 / $rate
   if tmax < 5e-9
     let tmax = 5e-9
   end
-  if tmax > 1e-6
-    let tmax = 1e-6
+  if tmax > 1e-7
+    let tmax = 1e-7
   end
   let t_up = 10e-6
   let t_top = t_up + span + 5e-6
@@ -90,6 +92,9 @@ foreach rate 1e3 1e4 1e5 1e6 4e6
   let vhi_low = top - v(xtop.vhi)
   meas tran vhi_low_rise max vhi_low from=$&t_up to=$&t_top
   meas tran vhi_low_fall max vhi_low from=$&t_top to=$&t_down
+  * VHI above max(VPP, VDDA) would show a step the solver took wrongly
+  let vhi_high = v(xtop.vhi) - top
+  meas tran vhi_high_max max vhi_high from=$&t_up to=$&t_down
 
   * PIN CURRENTS, positive into the part
   * The VDDA pin is taken against its own rest with VPP below VDDA, since it
@@ -107,7 +112,9 @@ foreach rate 1e3 1e4 1e5 1e6 4e6
   let vhi_low_mv = 1000 * max(vhi_low_rise, vhi_low_fall)
   let ivpp_ua = 1e6 * ivpp_max
   let ivdda_ua = 1e6 * ivdda_max
+  let vhi_high_mv = 1000 * vhi_high_max
   echo "vhi_low_mv_$rate = $&vhi_low_mv"
+  echo "vhi_high_mv_$rate = $&vhi_high_mv"
   echo "ivpp_ua_$rate = $&ivpp_ua"
   echo "ivdda_shift_ua_$rate = $&ivdda_ua"
 end
