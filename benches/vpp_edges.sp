@@ -70,16 +70,17 @@ save v(vpp) v(vdda) v(xtop.vhi) i(vvpp) i(vdda)
 foreach rate 1e3 1e4 1e5 1e6 4e6
   alterparam rate = $rate
   reset
-  * a time step of about 5 mV of VPP, within 5 ns and 100 ns; with steps of
+  * a time step of about 5 mV of VPP, within 5 ns and 20 ns; with steps of
   * up to 1 us the 1 mV/us ramp stepped across the selector's change of side
-  * and gave a false VHI of 5.8 V and 1.3 mA at the pins
+  * and gave a false VHI of 5.8 V and 1.3 mA at the pins, and with up to
+  * 100 ns the 10 mV/us ramp at ff_hot gave VHI 3.3 V above the supplies
   let span = 1.3 / $rate
   let tmax = 5e-3 / $rate
   if tmax < 5e-9
     let tmax = 5e-9
   end
-  if tmax > 1e-7
-    let tmax = 1e-7
+  if tmax > 2e-8
+    let tmax = 2e-8
   end
   let t_up = 10e-6
   let t_top = t_up + span + 5e-6

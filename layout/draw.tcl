@@ -336,7 +336,7 @@ proc read_mirror {} {
     mos nfet XSON 20.6 [expr {$base + 1.02}] 0.42 1 bottom
     mos pfet XSOP 25.515 [expr {$base + 1.045}] 0.42 1 bottom
     mos pfet XCAS 28.945 [expr {$base + 2.835}] 4 1 bottom
-    mos pfet XPB 33.875 [expr {$base + 1.045}] 0.42 4 bottom
+    mos pfet XPB 35.875 [expr {$base + 1.045}] 0.42 8 bottom
 
     # gate tracks below the third row
     set ib 9.5

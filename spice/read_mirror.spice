@@ -4,7 +4,10 @@
 * IB (200 nA) is sourced into the pin
 XNB IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ VCN about 1.05 V, cascode gate
 XNC VCP IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of XNB into the pFET diode
-XPB VCP VCP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ Vsg 0.3 V above the cascode at 100 nA
+* XPB sets the read FET's Vsd, its own Vsg less the cascode's. At L=4 and
+* the 140 nA bias of mission mode the read FET left saturation above about
+* 200 nA and IOUT gave 54% of the FET's current at 1.15 uA; at L=8, 84%.
+XPB VCP VCP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * READ CASCODE
 * wide so its Vsg, and so the read FET's Vsd, moves little over 1 nA to 1 uA
