@@ -68,7 +68,9 @@ XTOP vpp vdda vddl 0 iref ibias iout c0 c1 c2 c3 c4 p_rd p_cg p_wp p_bd p_id cmp
 .option num_threads=1 method=gear
 .control
 save v(vpp) v(vdda) v(xtop.vhi) v(xtop.vwp) i(vvpp) i(vdda) i(viout)
-tran 100n 1860u 0 1u
+* Steps of at most 20 ns: with up to 1 us one ss_cold run stepped across the
+* selector's change of side and left VHI 2.2 V off and IOUT at 55 pA.
+tran 20n 1860u 0 20n
 
 * VHI against max(VPP, VDDA)
 let top = 0.5*(v(vpp) + v(vdda) + abs(v(vpp) - v(vdda)))

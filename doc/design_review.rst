@@ -28,7 +28,8 @@ here while closing those rows (the supply monitor block, mission mode and the
 DAC's start-up buffer). Rows W1 to W10 come from a review of
 those changes by a reviewer who read only the requirements, the plan and the
 list of changes; the figures in them come from decks run here while closing
-the rows.
+the rows. Rows Y1 to Y4 are finds made here while rerunning the records of this
+release.
 
 .. list-table::
    :header-rows: 1
@@ -727,3 +728,33 @@ the rows.
      - minor
      - Every control is ANDed with the supply hold, so all fall together.
      - seq_bench drop cases (controls off 1 ns after the drop).
+   * - Y1
+     - The read mirror's bias, cut to about 140 nA for the mission current,
+       left the read FET in triode above about 200 nA: the model's 1 uA decade
+       failed at tt and IOUT followed VDDA by twice as much as before.
+     - major
+     - XPB at L = 8 (note "The read FET left saturation after the mirror bias
+       was cut for mission mode").
+     - Row model_range; ``make mission-supply``.
+   * - Y2
+     - With VPP absent and VDDA at 3.0 V the VDDA monitor reads VDDA as lost
+       in 2 of 20 mismatch samples at tt and 3 of 20 at ss_cold, and those
+       samples draw up to 0.88 uA in the monitor in mission mode.
+     - major
+     - None yet: the VDDA comparator runs from VHI, which is VDDA itself
+       without VPP. Every sample reads correctly with VPP held.
+     - ``make supply-monitor`` (20 samples a corner); pending key
+       supply_monitor_vdda_mismatch.
+   * - Y3
+     - The model bench still instantiated the comparator and the DAC without
+       their enable pins, so the model, model_range and the model ladder
+       failed to run.
+     - major (benches)
+     - Enable pins tied as in test mode.
+     - Rows model_pulse_count and model_range; ``make model-ladder``.
+   * - Y4
+     - The VPP sweep and ramp decks stepped across the selector's change of
+       side with steps of up to 1 us and gave false currents of over 1 mA.
+     - minor (records)
+     - Steps of at most 20 ns; the ramp deck prints VHI above the supplies.
+     - ``make vpp-sweep``, ``make vpp-edges``.

@@ -161,7 +161,7 @@ The tester loads a code, the injection width and the verify time, then pulses ST
 
 Each pulse walks the switches into the program state one clock a step (read drain and DAC steering, control gate, well, bias drain, two clocks of servo settling, injector drain), injects for the stage's width, walks back in the reverse order and verifies. While programming, the well is on VPP and the OTA servoes the control gate so that the bias FET carries Vref/R_deg, which holds the FG at a fixed distance below VPP. The injector then sees the same gate voltage at every pulse, whatever the stored charge, so each pulse of a given width adds about the same charge and one width table serves every stage. In verify, every FG terminal is back on VDDA, exactly as in mission mode, and the read current flows through the very mirror branch that drives IOUT. Iref2, the program-bias current, runs only while the well is on VPP, so no current but the read current flows through the VDDA well switch in verify or mission mode.
 
-TEST_EN low forces every phase control, the comparator controls and the mirror steering to the mission state without a clock, and clears the switch register and the run at once, so the part is safe at power-up before any tester clock runs and stays safe if test_en returns before the clock.
+TEST_EN low forces every phase control, the comparator controls and the mirror steering to the mission state without a clock, and clears the switch register and the run at once, so the part is safe at power-up before any tester clock runs and stays safe if test_en returns before the clock. SUPPLY_OK low, from the supply monitor when VDDL or VDDA falls below its trip point, does the same and ends an active run in FAIL; VDDL_LOST from the same monitor has by then forced every level shifter to the mission state.
 
 The injection width comes from `tables/t_inject.csv` by VPP, temperature and target decade. At 100 nA it is 40 cycles at 5.0 V and -40 C, 11 at 5.25 V and 25 C, and 4 at 5.5 V and 85 C. doc/datasheet.md gives the whole procedure.
 
@@ -172,6 +172,7 @@ The injection width comes from `tables/t_inject.csv` by VPP, temperature and tar
 | clk | in | 1 MHz tester clock |
 | rst_n | in | reset, asserted at once and released on a clock edge; the injector drain goes back at once and the other switches leave the program state in reverse order, one clock a step |
 | test_en | in | low forces the mission state at once and abandons a run |
+| supply_ok | in | from SUPPLY_OK; low takes every switch control out at once, under reset too, and ends an active run in FAIL at the next clock; it counts as high two clocks after it returns |
 | start | in | rising edge starts a run, at least five clocks after rst_n is released; ignored during a run |
 | code[4:0] | in | target code, 16 gives IREF |
 | t_inject[7:0], t_verify[7:0] | in | fine injection width and integration time in clock cycles |
@@ -183,7 +184,7 @@ The injection width comes from `tables/t_inject.csv` by VPP, temperature and tar
 ## Notes on the simulations
 
 - The injection of each FG transistor is the OpenVAF device `hci`, with the specification's equation and defaults, placed in series with the transistor's source by `fg_injection`. The drawn cell stays kit devices alone, so the extracted runs keep injection.
-- The FG has no DC path. Every bench sets its charge with `.ic` and reads the operating point's well voltage first, because the xhigh_po resistor model can settle the operating point far off the supplies. A bench whose well is not on VDDA at the start fails.
+- The FG has no DC path. Every bench sets its charge with `.ic`, and with it holds VDDL_LOST low and the well on VDDA for the operating point alone: the supply monitor's nA nodes otherwise tipped every level shifter during gmin stepping, and the xhigh_po resistor model let Newton settle the program-bias string far off the supplies at some crossing corners. Each bench then reads the well voltage 0.5 us after the hold is released, and a bench whose well is not on VDDA there fails.
 - The FG keeps every Newton residual of the capacitive currents at each switch step, so the solver's tolerance sets a false charge per pulse. The drift bench walks the program schedule with injection off and holds that drift to 5% of the fine step. It needs reltol 3e-6 with the whole core extracted, which the sign-off configuration and the width table use.
 - Once a deck holds XSPICE devices, ngspice forces trtol to 1, and the extra time points left about 9% of a fine step of false charge in each pulse of the program bench, which the drift bench (no XSPICE device) did not show. The program bench sets `xtrtol=3`, which brings the step within about 1% of the converged one. `xtrtol=7` did as well but blew up one CI run (note "False charge in the program bench from the forced trtol").
 - The model bench takes the model's parameters from block simulations at the corner: the read FET's curve, one mission-mode transient of the read path for its scale, the read mirror's SUM against IOUT, the DAC's bits, the comparator's offset by bisection, and two short transients of the program path for the injection step near the target and in a fresh cell. It then programs from the transistor bench's own 90% start and compares pulse counts.
