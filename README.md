@@ -88,24 +88,26 @@ What changed the time since the first circuit (525 CPU s at tt, 19 to 55 minutes
 
 ### Other recorded runs
 
+Each run below was made on the circuits of this release (commit 8be3c18, or an earlier commit of this release where the run's blocks had not changed since, as the last column says), with other runs on the machine. A run marked "not rerun" was not repeated on these circuits and its figures are from an earlier release.
+
 | Run | Command | Result | Source |
 |---|---|---|---|
-| Stage ladder from a fresh cell, codes 8 to 31 | `make model-ladder` | every code at DONE at every corner, nominal and 5 samples; worst error 0.40% (tt), 0.22% (ss_cold), 0.59% (ff_hot) nominal and at most 1.18% over the samples; at most 163 coarse, 110 medium and 141 fine pulses (ss_cold); programming time up to 57.8 ms (tt), 470 ms (ss_cold), 11.4 ms (ff_hot); at 2.5 times the rate no stage crosses the next code (note "Stage ladder in the model"). Run with the DAC bits from single-finger stacks, before the VHI selector went in | model |
-| 1 uA decade from 90% at ss_cold | `make program-1u` | start at 85% (calibration short), no DONE within the 120-pulse window at 0.11% a pulse, CG within 7.9 mV of VPP, 1191 CPU s | extracted core |
-| Comparator offset, untrimmed | `make cmp-offset` | 100 nA timing: mean +44 pA, sigma 96 pA over 100 samples at tt; 10 nA timing: +15 pA, 34 pA (note "Read-path offset and noise") | schematic comparator |
-| Noise of a 10 nA decision | `make verify-noise` | 10.5 pA rms at tt, 19 sigma of the 0.2 nA overdrive (estimate from .noise) | extracted cell and mirror, schematic DAC and comparator |
-| IOUT over temperature, programmed at 25 C | `make temp-drift` | -79.6% at -40 C, +118.6% at 85 C; mission-mode VDDA current 5.30 to 5.51 uA | extracted core |
-| IOUT against VDDA after programming at 3.3 V | `make mission-supply` | IOUT -0.09 to -0.10% at 3.0 V and +0.08 to +0.09% at 3.6 V against 3.3 V, at the process and temperature of tt, ss_cold and ff_hot | extracted core |
-| Code 31 at ff_hot (target 193.75 nA) | `make program-code31` | DONE after 24 pulses, error −0.05%, CG headroom 382 mV, 378 CPU s (before the staged sequencer and xtrtol) | extracted core |
-| Crossing corners | `make crossings` | see the note "Crossing corners" (before the staged sequencer) | schematic, fg_cell extracted (verify at 10 nA rerun with the whole core extracted) |
-| Injection width table | `make width-table` | tables/t_inject.csv, 9 points, 4 decades each | schematic, every block |
-| DAC start-up and matching | `make dac-start` | code 16 within 0.06% of settled 100 us after VDDA settles | schematic DAC |
-| VHI and IOUT over VPP in mission mode | `make vpp-sweep` | VHI within 41.5 mV (tt), 32.0 mV (ss_cold) and 51.7 mV (ff_hot) of max(VPP, VDDA), the worst at the selector's change of side; at most 0.002 uA out of the VPP pin and 1.35 uA out of the VDDA pin; IOUT with VPP tied to VDDA within 0.00003% of VPP at 0 V | schematic top level, extracted fg_switches |
-| VHI and pin currents on 4 V/us VPP edges | `make vpp-edges` | VHI up to 0.87 to 1.05 V below the higher supply on the rising edge and 0.79 to 0.97 V on the falling edge, for about 100 ns; up to 126 uA into VDDA (rising) and 64 uA out of the VPP pin (falling) at ff_hot | schematic top level, extracted fg_switches |
+| Stage ladder from a fresh cell, codes 8 to 31 | `make model-ladder` | every code at DONE at every corner, nominal and 5 samples, except ss_cold sample 1, whose transistor step run was rejected by the rail check (VREF at 7.0 V at 69 us, a solver failure; the target exits 2); worst error 0.36% (tt), 0.17% (ss_cold), 0.66% (ff_hot) nominal and at most 1.35% over the samples that ran; at most 143 coarse, 97 medium and 126 fine pulses (ss_cold); programming time up to 53.9 ms (tt), 412 ms (ss_cold), 10.9 ms (ff_hot); at 2.5 times the rate every code still reaches DONE | model, parameters from the schematic and extracted core (8be3c18) |
+| 1 uA decade from 90% at ss_cold | `make program-1u` | start at 85.5% (calibration short); 2 coarse pulses of 64 x 182 cycles when the window ended, no DONE, CG within 7.8 mV of VPP, 513 CPU s | extracted core (8be3c18) |
+| Comparator offset, untrimmed | `make cmp-offset` | 100 nA timing: mean +44 pA, sigma 96 pA, worst +361 pA over 100 samples at tt; 10 nA timing: +15 pA, 33 pA; sigma 106, 110, 103 pA (100 nA) over 20 samples at tt, ss_cold, ff_hot | schematic comparator (917e1c4; unchanged since) |
+| Noise of a 10 nA decision | `make verify-noise` | 10.5 pA rms (tt), 10.9 (ss_cold), 10.3 (ff_hot), 19.0, 18.4 and 19.4 sigma of the 0.2 nA overdrive (estimate from .noise) | extracted cell and mirror, schematic DAC and comparator (8be3c18) |
+| IOUT over temperature, programmed at 25 C, read with test_en low | `make temp-drift` | -79.6% at -40 C, +118.7% at 85 C; whole mission-mode VDDA current, IBIAS and the read current included, 1.67 uA (-40 C), 1.72 uA (25 C), 1.84 uA (85 C) | extracted core (8be3c18) |
+| IOUT against VDDA after programming at 3.3 V, read with test_en low | `make mission-supply` | -0.09 to -0.10% at 3.0 V and +0.09 to +0.11% at 3.6 V against 3.3 V, at the process and temperature of tt, ss_cold and ff_hot | extracted core (8be3c18) |
+| Code 31 at ff_hot (target 193.75 nA) | `make program-code31` | DONE after 26 pulses, error +0.12%, CG headroom 371 mV, VPP removal 0.035%, 831 CPU s | extracted core (8be3c18) |
+| Crossing corners | `make crossings` | every row met at all four crossings; see the note "Crossing corners" | extracted fg_cell, fg_switches and read_mirror, schematic for the rest (8be3c18) |
+| Wait to a correct decision at the 1 nA decade | `make boot-1n` | 1.0 ms (tt), 0.8 ms (ss_cold), 1.2 ms (ff_hot) after the later of the supplies and test_en, cell 5% above its target (4, 3 and 5 wrong decisions before); 0.2 ms with the cell below its target | extracted core (8be3c18) |
+| Supply monitor, 20 mismatch samples a corner | `make supply-monitor` | VDDL trip 1.28 to 1.48 V over VHI 3.0 V to 5.5 V and the samples; VDDA trip with VPP held 2.41 to 2.59 V; with VPP absent and VDDA at 3.0 V, 2 of 20 samples (tt) and 3 of 20 (ss_cold) read VDDA as lost (pending, supply_monitor_vdda_mismatch); mission current 326 to 884 nA (tt), 175 to 696 nA (ss_cold), 538 to 574 nA (ff_hot) | schematic supply monitor (fe4cac8; unchanged since) |
+| Injection width table | `make width-table` | tables/t_inject.csv, 9 points, 4 decades each; not rerun on these circuits | schematic, every block (earlier release) |
+| DAC start-up and matching | `make dac-start` | code 16 at 100 us after VDDA settles -0.30% (ss_cold) to -0.37% (ff_hot) of settled at 100 nA; code 1 -0.14 to -0.15% | schematic DAC (917e1c4; unchanged since) |
+| VHI and IOUT over VPP in mission mode | `make vpp-sweep` | VHI within 32.4 mV (tt), 22.5 mV (ss_cold) and 43.3 mV (ff_hot) of max(VPP, VDDA); pin currents up to 21 uA while the selector changes side; IOUT with VPP tied to VDDA equal to VPP at 0 V within 0.00002% | schematic top level, extracted fg_switches (cc5d06e) |
+| VHI and pin currents on VPP ramps, 1 mV/us to 4 V/us | `make vpp-edges` | no rate keeps the pin currents under 1 uA: 12.7 to 21.4 uA at 1 mV/us, up to 427 uA at 4 V/us (every rate in `signoff/pending`); VHI within 50 mV at 1 mV/us at every corner and at 10 mV/us at tt and ss_cold | schematic top level, extracted fg_switches (acd73a4 circuits with 20 ns steps; the read mirror change that followed does not touch VHI or the pins) |
 
-The mission-supply, temperature-drift, offset and noise benches are not rows of the specification, so the sign-off run does not run them.
-
-The program-1u, code-31, offset, noise, temperature-drift and mission-supply runs, and the crossing table apart from its DAC rows, were made on the circuits before the VHI selector, the VDDL monitor and the DAC assist change, and were not rerun after them.
+The mission-supply, temperature-drift, offset, noise, ladder and ramp runs are not rows of the specification, so the sign-off run does not run them.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints. The review of the plan and of the first circuit, with the run that covers each finding, is in doc/design_review.rst, and each design failure met on the way has a note in doc/failures/.
 
