@@ -32,3 +32,7 @@ At 2.5 times the rate, the read current at the end of the coarse stage is at mos
 Codes under 8 were not run. Their coarse code is 1 or 0, so a fresh cell starts the fine stage from far below the target, and the fine limit does not cover that at ss_cold.
 
 Not run: the crossing corners, more than five samples a corner, and the 1 nA, 10 nA and 1 uA decades over every code (model_range runs code 16 at each decade).
+
+## Rerun on the circuits of the supply-monitor release
+
+`make model-ladder` was rerun on commit 8be3c18 (model parameters from the schematic and the extracted fg_cell, fg_switches and read_mirror of that commit). Every code from 8 to 31 reached DONE at every corner, nominal and in every sample that ran, also at 2.5 times the rate. Worst error nominal: 0.36% (tt), 0.17% (ss_cold), 0.66% (ff_hot); over the samples 1.09% (tt), 1.01% (ss_cold), 1.35% (ff_hot). Most pulses a stage: 62, 51, 67 (tt), 143, 97, 126 (ss_cold), 28, 28, 39 (ff_hot); longest run 53.9 ms, 412 ms and 10.9 ms nominal. ss_cold sample 1 did not run: its injection-step transient was rejected by the rail check (VREF at 7.0 V at 69 us, a solver failure of the program-bias string), so the target ended with exit status 2. The figures above the heading are from the earlier release.
