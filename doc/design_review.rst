@@ -29,7 +29,7 @@ DAC's start-up buffer). Rows W1 to W10 come from a review of
 those changes by a reviewer who read only the requirements, the plan and the
 list of changes; the figures in them come from decks run here while closing
 the rows. Rows Y1 to Y4 are finds made here while rerunning the records of this
-release.
+release. Row Z1 is a find made here by programming with a capacitor on IREF.
 
 .. list-table::
    :header-rows: 1
@@ -758,3 +758,10 @@ release.
      - minor (records)
      - Steps of at most 20 ns; the ramp deck prints VHI above the supplies.
      - ``make vpp-sweep``, ``make vpp-edges``.
+   * - Z1
+     - Tester capacitance on IREF slows the DAC's start-up past the
+       datasheet's waits; first decisions go wrong.
+     - major (documents)
+     - The datasheet asks for a low-capacitance IREF source; its waits hold
+       only for one.
+     - None kept: benches drive IREF without capacitance.

@@ -12,7 +12,7 @@ The cell's injector, bias and read pFETs (g5v0d10v5) share one poly gate with a 
 | VDDA | 3.0 to 3.6 V | read path, DAC, comparator, mission mode |
 | VDDL | 1.62 to 1.98 V | logic and level-shifter inputs |
 | VSS | 0 V | ground |
-| IREF | sunk from the pin | DAC reference, 100 nA for the 100 nA decade (code 16 gives IREF) |
+| IREF | sunk from the pin, from a source that adds little capacitance to the pin, such as an on-chip mirror | DAC reference, 100 nA for the 100 nA decade (code 16 gives IREF) |
 | IBIAS | sunk from the pin | bias reference, 1 uA |
 | IOUT | 0.5 V to VDDA - 0.5 V | programmed current, sunk, mission mode |
 | TEST_EN | VDDL, in | high for test mode (programming and verify), low for mission mode; also to the sequencer |
@@ -111,7 +111,7 @@ With test_en low the OTA, the program bias, the target DAC (its cascodes off and
 1. Power VDDA and VDDL with test_en and rst_n low. The switches are in the mission state from power-up. After a cold power-up wait 5 ms before programming: at ss_cold the supply monitor's reference needs that long to reach its value, and until then the VDDL trip point sits low (open, see the supply monitors above).
 2. Run the clock, release rst_n, and wait at least five clocks before START (two for the reset synchroniser and three for the START synchroniser).
 3. Raise test_en and apply VPP. Set code, t_inject from the width table for VPP, temperature and target decade, and t_verify for the decade.
-4. Wait at least 100 us after the later of test_en rising and the supplies settling, for the DAC's start-up (at least 1.3 ms at the 1 nA decade, see below).
+4. Wait at least 100 us after the later of test_en rising and the supplies settling, for the DAC's start-up (at least 1.3 ms at the 1 nA decade, see below). These waits hold for an IREF source that adds no capacitance to the pin, as in every testbench. With the capacitance of a tester channel on IREF the first decisions after them are wrong, and a cell below its target can receive a coarse pulse and end in DONE far above it.
 5. Pulse start for at least two clocks, and wait for done or fail.
 6. Remove VPP (0 V or VDDA), then take test_en low. IOUT then carries the programmed current.
 
