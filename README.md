@@ -31,7 +31,7 @@ fg_cell, fg_switches and read_mirror are drawn in Magic (layout/draw.tcl) from t
 
 ## Results
 
-**Latest CI run (this release).** `.ci/run` on a clean clone of commit cc5d06e with an empty HOME ended `SIGNOFF PASS` in every configuration (fgtrim: 30 of 30 rows met, 5 of 5 planted faults caught; fg_cell with its own fault, fg_switches and read_mirror DRC-clean and LVS-matched), in **71.2 minutes of wall time and 440 CPU minutes on 8 cores: over CI's budget of 30 minutes and 200 CPU minutes.** The cause is the size of the simulated core: the supply monitor, the mission-mode switches, the level shifters' VDDL_LOST hold and the DAC start-up buffer took the top level from 293 to 453 MOSFETs, and a time point of the program transient now costs 1.85 times as much (same deck cut to 150 us, old and new circuit run side by side). Device bypass, which would have cut it by 2.4 times, raised solver_drift at tt from 0.35% to 4.6% of a fine step and was not taken. This run is not yet within budget. Its figures, from the extracted fg_cell, fg_switches and read_mirror and the schematic of every other block: programmed_error -0.36 to +0.59% over 15 values; last_pulse_step 0.29%; model_pulse_count -2.8%; model_range worst 2.50%; solver_drift 0.40 to 0.61%; vpp_removal 0.019 to 0.039%; cg_headroom 449 to 460 mV; vpp_tied at most 0.0069%; test_en_fall at most 0.0034%; vddl_loss at most 0.18 fine step; vddl_brownout 0.096 to 0.133 fine step with the VDDL trip at 1.324 to 1.371 V falling and 1.327 to 1.375 V rising; vdda_loss 0.015 to 0.83 fine step with FAIL raised; vddl_dip 0.012 to 0.43 fine step with FAIL raised; boot_10n 0 errors; mission_idle 0.50 to 0.92 uA; bias-loop phase margin 87.1 to 96.3 degrees; programming current 20.2 uA; sequencer slack +0.556 ns (slow) and +0.159 ns (fast). read_mirror is 1240 um² after its bias pFET was lengthened. The tables below are from the CI run of the previous release (commit fdf67b4) and have not yet been rewritten with these figures.
+**Latest CI run (this release).** `.ci/run` on a clean clone of commit 490a387 with an empty HOME ended `SIGNOFF PASS` in every configuration (fgtrim: 30 of 30 rows met, 5 of 5 planted faults caught; fg_cell with its own fault, fg_switches and read_mirror DRC-clean and LVS-matched), in **47.5 minutes of wall time and 286 CPU minutes on 8 cores: over CI's budget of 30 minutes and 200 CPU minutes.** (The same CI on commit cc5d06e, which differs from this one in documents only, took 71.2 minutes and 440 CPU minutes.) The cause is the size of the simulated core: the supply monitor, the mission-mode switches, the level shifters' VDDL_LOST hold and the DAC start-up buffer took the top level from 293 to 453 MOSFETs, and a time point of the program transient now costs 1.85 times as much (same deck cut to 150 us, old and new circuit run side by side). Device bypass, which would have cut it by 2.4 times, raised solver_drift at tt from 0.35% to 4.6% of a fine step and was not taken. This run is not yet within budget. Its figures, from the extracted fg_cell, fg_switches and read_mirror and the schematic of every other block: programmed_error -0.36 to +0.59% over 15 values; last_pulse_step 0.29%; model_pulse_count -2.8%; model_range worst 2.50%; solver_drift 0.40 to 0.61%; vpp_removal 0.019 to 0.039%; cg_headroom 449 to 460 mV; vpp_tied at most 0.0069%; test_en_fall at most 0.0034%; vddl_loss at most 0.18 fine step; vddl_brownout 0.096 to 0.133 fine step with the VDDL trip at 1.324 to 1.371 V falling and 1.327 to 1.375 V rising; vdda_loss 0.015 to 0.83 fine step with FAIL raised; vddl_dip 0.012 to 0.43 fine step with FAIL raised; boot_10n 0 errors; mission_idle 0.50 to 0.92 uA; bias-loop phase margin 87.1 to 96.3 degrees; programming current 20.2 uA; sequencer slack +0.556 ns (slow) and +0.159 ns (fast). read_mirror is 1240 um² after its bias pFET was lengthened. The tables below are from the CI run of the previous release (commit fdf67b4) and have not yet been rewritten with these figures.
 
 Every transistor figure below comes from ngspice 45 with the sky130A models. fg_cell, fg_switches and read_mirror are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic; the "Source" column says which, and which figures come from the model. Unless a row names another run, the figures come from one whole run of `.ci/run` on a clean clone of commit fdf67b4 (`signoff run` on signoff/fgtrim.toml and the three block configurations, reltol 3e-6 and chgtol 3e-13), with an empty HOME and the locked limits beside the clone: every configuration ended `SIGNOFF PASS`, in 28.5 minutes of wall time on 8 cores. A whole run of commit 0452f95, which moves the benches' rail checks into one shared function, passed as well in 25.8 minutes with the same values in every row. The run of commit 9759922, with the earlier selector drivers and without the string check, passed in 26.0 minutes.
 
